@@ -1,0 +1,5 @@
+# ------------------------------------------------------------------ xschemrc
+# Kit settings plus this folder for the project's symbols
+# ---------------------------------------------------------------------------
+source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
