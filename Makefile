@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
 XSCHEMRC := xschem/xschemrc
 BUILD    := build
 SCHEMS   := $(wildcard xschem/*.sch)

@@ -1,5 +1,6 @@
 # ------------------------------------------------------------------ xschemrc
-# Kit settings plus this folder for the project's symbols
+# Kit settings plus the project root for its own symbols
 # ---------------------------------------------------------------------------
+# Run from the project root: own symbols are named xschem/NAME.sym.
 source $env(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-append XSCHEM_LIBRARY_PATH :[file dirname [file normalize [info script]]]
+append XSCHEM_LIBRARY_PATH :[pwd]
