@@ -4,16 +4,20 @@
 
 PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON   ?= python3
 XSCHEMRC := xschem/xschemrc
 BUILD    := build
 SCHEMS   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMS))
+CONFIG   := signoff/suktree.toml
 
-.PHONY: all netlists clean
+.PHONY: all netlists rtl test pytest mutex signoff readout clean
 
-all: netlists
+all: netlists rtl
 
 netlists: $(NETLISTS)
+
+rtl: $(BUILD)/readseq.vvp
 
 # ----------------------------------------------------------------- schematics
 # xschem exits 1 with no netlist when several runs start without ~/.xschem
@@ -21,6 +25,28 @@ $(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
+	@! grep -q 'IS MISSING' $@ || (echo "$@: a symbol is missing" >&2; rm -f $@; false)
+
+# ------------------------------------------------------------------ sequencer
+$(BUILD)/readseq.vvp: rtl/readseq.sv benches/readseq_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ -s readseq_cosim $^
+
+# ---------------------------------------------------------------------- tests
+test: all pytest mutex signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+mutex: netlists
+	$(PYTHON) tools/mutex.py
+
+signoff: all
+	signoff run $(CONFIG)
+
+# The main job: one readout run at the typical corner
+readout: all
+	signoff sim $(CONFIG) readout --corner tt
 
 clean:
 	rm -rf $(BUILD)

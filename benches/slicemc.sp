@@ -1,0 +1,99 @@
+* suktree, three slices on one tree path for mismatch
+
+* Slices a and b share the pair node L0, slice c sits on L1, and both pair
+* nodes reach BUS through M0, as channels 0, 1 and 2 do in the tree.
+
+* ----------------------------------------------------------------- supplies
+vdd  vdd  0 {vdd}
+vddd vddd 0 {vdd}
+iref vdd  iref 10u
+
+* ----------------------------------------------------------------- inputs
+bsrca srca 0 v = 0.15*((time-0.5u)/1u)*exp(1-(time-0.5u)/1u)*(time>0.5u)
+bsrcb srcb 0 v = 0.30*((time-0.5u)/1u)*exp(1-(time-0.5u)/1u)*(time>0.5u)
+bsrcc srcc 0 v = 0.45*((time-0.5u)/1u)*exp(1-(time-0.5u)/1u)*(time>0.5u)
+xrina srca ina 0 rppd w=1u l=3.6u
+xrinb srcb inb 0 rppd w=1u l=3.6u
+xrinc srcc inc 0 rppd w=1u l=3.6u
+
+* ----------------------------------------------------------- read timing
+* Reads of a, b and c start at 2.3, 2.6 and 2.9 us in the order of the
+* sequencer: PRE falls, CONNECT rises 20 ns later, VOUT is taken 80 ns after
+* CONNECT rises, CONNECT falls 20 ns after that, then PRE and CLR rise
+* 20 ns later and CLR stays high for 40 ns.
+vclr_a clra_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.44u 0 2.4405u {vdd} 2.48u {vdd} 2.4805u 0
+vclr_b clrb_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.74u 0 2.7405u {vdd} 2.78u {vdd} 2.7805u 0
+vclr_c clrc_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.04u 0 3.0405u {vdd} 3.08u {vdd} 3.0805u 0
+vgnt_a gnta_d 0 pwl 0 0 2.28u 0 2.2805u {vdd} 2.46u {vdd} 2.4605u 0
+vgnt_b gntb_d 0 pwl 0 0 2.58u 0 2.5805u {vdd} 2.76u {vdd} 2.7605u 0
+vgnt_c gntc_d 0 pwl 0 0 2.88u 0 2.8805u {vdd} 3.06u {vdd} 3.0605u 0
+vpre   pre_d  0 pwl 0 {vdd} 2.3u {vdd} 2.3005u 0 2.44u 0 2.4405u {vdd}
++ 2.6u {vdd} 2.6005u 0 2.74u 0 2.7405u {vdd} 2.9u {vdd} 2.9005u 0 3.04u 0 3.0405u {vdd}
+vcon   con_d  0 pwl 0 0 2.32u 0 2.3205u {vdd} 2.42u {vdd} 2.4205u 0
++ 2.62u 0 2.6205u {vdd} 2.72u {vdd} 2.7205u 0 2.92u 0 2.9205u {vdd} 3.02u {vdd} 3.0205u 0
+
+* real edges through kit buffers
+xbclra clra  clra_d vddd 0 sg13g2_buf_1
+xbclrb clrb  clrb_d vddd 0 sg13g2_buf_1
+xbclrc clrc  clrc_d vddd 0 sg13g2_buf_1
+xbgnta gnta  gnta_d vddd 0 sg13g2_buf_1
+xbgntb gntb  gntb_d vddd 0 sg13g2_buf_1
+xbgntc gntc  gntc_d vddd 0 sg13g2_buf_1
+xbpre  pre   pre_d  vddd 0 sg13g2_buf_4
+xbcon  con   con_d  vddd 0 sg13g2_buf_4
+
+* grant into the leaf node of each pair
+xgl0 l0grant gnta gntb vddd 0 sg13g2_or2_1
+xgm0 m0grant l0grant gntc vddd 0 sg13g2_or2_1
+
+* ------------------------------------------------------------------ device
+xbias vdd 0 iref vbp vbn vbl vmid bias
+
+xsa vdd 0 ina vbp vbn vbl clra chga chgba bla blba sela selba l0 cmpa slice
+xsb vdd 0 inb vbp vbn vbl clrb chgb chgbb blb blbb selb selbb l0 cmpb slice
+xsc vdd 0 inc vbp vbn vbl clrc chgc chgbc blc blbc selc selbc l1 cmpc slice
+xca vdd 0 cmpa clra gnta con flaga chga chgba bla blba sela selba chctl
+xcb vdd 0 cmpb clrb gntb con flagb chgb chgbb blb blbb selb selbb chctl
+xcc vdd 0 cmpc clrc gntc con flagc chgc chgbc blc blbc selc selbc chctl
+
+xsw0 vdd 0 l0 m0 l0grant pre tgsw
+xsw1 vdd 0 l1 m0 gntc pre tgsw
+xsw2 vdd 0 m0 bus m0grant pre tgsw
+xpre vdd 0 bus vmid pre prech
+
+* wire loads of the path, as in the tree
+xwl0  l0  0 cparasitic c=10f
+xwl1  l1  0 cparasitic c=10f
+xwm0  m0  0 cparasitic c=10f
+xwbus bus 0 cparasitic c=10f
+
+xbuf vdd 0 bus vout vout vbp vbn buffer
+cadc vout 0 2p
+
+.option method=gear reltol=1e-4
+.tran 0.5n 3.2u 0 5n
+
+.control
+set num_threads=1
+save v(ina) v(inb) v(inc) v(vout)
+run
+meas tran peak_a max v(ina) from=0.5u to=2.2u
+meas tran peak_b max v(inb) from=0.5u to=2.2u
+meas tran peak_c max v(inc) from=0.5u to=2.2u
+meas tran out_a find v(vout) at=2.40u
+meas tran out_b find v(vout) at=2.70u
+meas tran out_c find v(vout) at=3.00u
+
+* every error is judged, so each is printed under the one name
+let error_a = 1e3*abs(out_a - peak_a)
+let error_b = 1e3*abs(out_b - peak_b)
+let error_c = 1e3*abs(out_c - peak_c)
+let signed_a = 1e3*(out_a - peak_a)
+let signed_b = 1e3*(out_b - peak_b)
+let signed_c = 1e3*(out_c - peak_c)
+echo "signed errors $&signed_a $&signed_b $&signed_c mV"
+echo "error_mv = $&error_a"
+echo "error_mv = $&error_b"
+echo "error_mv = $&error_c"
+.endc
+.end

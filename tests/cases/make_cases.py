@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------- make_cases.py
+# Writes the wrdata tables that tests/test_reads.py reads
+# ---------------------------------------------------------------------------
+"""Each table is generated: rerun this script after changing it."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+HERE = Path(__file__).parent
+SUPPLY = 1.2
+STEP = 10e-9
+END = 3.5e-6
+
+
+def crrc(time, start, peak):
+    x = np.clip((time - start) / 1e-6, 0, None)
+    return peak * x * np.exp(1 - x)
+
+
+def pulse(time, start, width):
+    return np.where((time >= start) & (time < start + width), SUPPLY, 0.0)
+
+
+def table(reads, events, grants=()):
+    """reads: (sample fall time, channel, vout); events: (start, channel, peak)."""
+    time = np.arange(0, END, STEP)
+    columns = {f"in{channel}": np.zeros_like(time) for channel in range(8)}
+    for start, channel, peak in events:
+        columns[f"in{channel}"] += crrc(time, start, peak)
+    vout = np.full_like(time, 0.3)
+    sample = np.zeros_like(time)
+    bits = {f"addr{bit}": np.zeros_like(time) for bit in range(3)}
+    valid = np.zeros_like(time)
+    for when, channel, volts in reads:
+        window = (time >= when - 200e-9) & (time < when + 40e-9)
+        # VOUT moves while SAMPLE is high, so only its falling edge gives the right value
+        vout = np.where(window & (time < when - 50e-9), volts - 0.05, vout)
+        vout = np.where((time >= when - 50e-9) & (time < when - 15e-9), volts - 0.02, vout)
+        vout = np.where((time >= when - 15e-9) & (time < when + 40e-9), volts, vout)
+        sample += pulse(time, when - 40e-9, 40e-9)
+        valid = np.where(window, SUPPLY, valid)
+        for bit in range(3):
+            if channel >> bit & 1:
+                bits[f"addr{bit}"] = np.where(window, SUPPLY, bits[f"addr{bit}"])
+    columns |= {"vout": vout, "sample": sample, **bits, "valid": valid}
+    for channel in range(8):
+        columns[f"gnt{channel}"] = np.zeros_like(time)
+    for start, stop, channel in grants:
+        columns[f"gnt{channel}"] = np.where((time >= start) & (time < stop), SUPPLY, columns[f"gnt{channel}"])
+    return time, columns
+
+
+def write(name, time, columns):
+    names = list(columns)
+    with open(HERE / name, "w") as handle:
+        handle.write(" ".join(["time", *(f"v({key})" for key in names)]) + "\n")
+        for index in range(len(time)):
+            handle.write(" ".join(f"{value:.6g}" for value in [time[index], *(columns[key][index] for key in names)]) + "\n")
+
+
+
+def main():
+    events = [(0.5e-6, 3, 0.45), (1.5e-6, 5, 0.15)]
+    write("two_reads.dat", *table([(2.0e-6, 3, 0.45 + 0.005), (3.0e-6, 5, 0.15 - 0.012)], events))
+    write("two_reads_swapped.dat", *table([(2.0e-6, 3, 0.45 - 0.012), (3.0e-6, 5, 0.15 + 0.005)], events))
+    write("misaddressed.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 4, 0.15)], events))
+    write("missed.dat", *table([(2.0e-6, 3, 0.45)], events))
+    write("overlap.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
+                                grants=[(1.9e-6, 2.2e-6, 3), (2.1e-6, 3.2e-6, 5)]))
+    write("no_overlap.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
+                                   grants=[(1.9e-6, 2.1e-6, 3), (2.15e-6, 3.2e-6, 5)]))
+    text = (HERE / "two_reads.dat").read_text().split("\n")
+    text[41] = text[41].replace(text[41].split()[3], "nan?", 1)
+    (HERE / "garbled.dat").write_text("\n".join(text[:200]))
+    (HERE / "no_sample.dat").write_text("time v(in0)\n0 0\n1e-9 0.1\n")
+
+
+if __name__ == "__main__":
+    main()
