@@ -10,13 +10,16 @@ S {}
 E {}
 T {Tail, 4 VBP units for 4 uA} -80 -500 0 0 0.2 0.2 {}
 T {Pair in weak inversion, 2 uA each, bulk on
-its common source. 8u/0.5u keeps VSG near
-0.42 V at ss with 0.45 V in, and 4 um2 holds
-the offset near 1.1 mV for one sigma} -240 -330 0 0 0.2 0.2 {}
-T {Diodes and mirrors at unit density,
-2 uA in two unit fingers} -280 160 0 0 0.2 0.2 {}
-T {Folds the INN current up
-to OUT, unit density} -620 -520 0 0 0.2 0.2 {}
+its common source. 16u/1u keeps VSG near
+0.41 V at ss with 0.45 V in. At L 0.5 um the
+offset and the phase margin were both worse} -240 -330 0 0 0.2 0.2 {}
+T {Diodes and mirrors 8u/4u. In weak inversion
+their mismatch reaches the input one to one,
+so each gets 32 um2. At 64 um2 the DN and DP
+poles fell into the loop crossover} -300 160 0 0 0.2 0.2 {}
+T {Folds the INN current up to OUT,
+unit density. A longer L gave no
+offset gain} -620 -520 0 0 0.2 0.2 {}
 T {Sinks the INP current
 from OUT, matches MN1B} 420 160 0 0 0.2 0.2 {}
 T {Cascodes hold both mirror drains near the
@@ -40,22 +43,22 @@ C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
 C {lab_pin.sym} 20 -400 0 1 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -200 -200 0 0 {name=M1 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} -180 -230 0 1 {name=l5 lab=TAIL}
 C {lab_pin.sym} -220 -200 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} -180 -170 0 1 {name=l7 lab=DN}
 C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=TAIL}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=1u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=l9 lab=TAIL}
 C {lab_pin.sym} 180 -200 0 0 {name=l10 lab=INP}
 C {lab_pin.sym} 220 -170 0 1 {name=l11 lab=DP}
 C {lab_pin.sym} 220 -200 0 1 {name=l12 lab=TAIL}
-C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN1 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -200 100 0 0 {name=MN1 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -180 70 0 1 {name=l13 lab=DN}
 C {lab_pin.sym} -220 100 0 0 {name=l14 lab=DN}
 C {lab_pin.sym} -180 130 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} -180 100 0 1 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MN1B l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -500 100 0 0 {name=MN1B l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -480 70 0 1 {name=l17 lab=N1}
 C {lab_pin.sym} -520 100 0 0 {name=l18 lab=DN}
 C {lab_pin.sym} -480 130 0 1 {name=l19 lab=VSS}
@@ -70,12 +73,12 @@ C {lab_pin.sym} 520 -430 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 480 -400 0 0 {name=l26 lab=MIR}
 C {lab_pin.sym} 520 -370 0 1 {name=l27 lab=OUT}
 C {lab_pin.sym} 520 -400 0 1 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=MN2 l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l29 lab=DP}
 C {lab_pin.sym} 180 100 0 0 {name=l30 lab=DP}
 C {lab_pin.sym} 220 130 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 220 100 0 1 {name=l32 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN2B l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=MN2B l=4u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 520 70 0 1 {name=l33 lab=N2}
 C {lab_pin.sym} 480 100 0 0 {name=l34 lab=DP}
 C {lab_pin.sym} 520 130 0 1 {name=l35 lab=VSS}
