@@ -6,4 +6,4 @@ The first comparator drove X with a mirror of the A diode against a fixed pull-u
 
 ## 2 Fix
 
-The output stage compares mirrors of both load diodes at a quarter scale, the B side through a PMOS mirror. In either latch state one diode carries no current, so X follows the latch exactly. The stage draws no static current in either state.
+The output stage compares mirrors of both load diodes at a quarter scale, the B side through a PMOS mirror. In either latch state one diode carries no current, so X follows the latch exactly. The stage draws current only while CMP is high, about a quarter of the B side current in the PMOS mirror branch.

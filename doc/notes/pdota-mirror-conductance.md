@@ -6,4 +6,4 @@ In weak inversion the lv NMOS has an output conductance of about 1.5 uS at 2 uA 
 
 ## 2 Fix
 
-Both mirror outputs are cascoded. The cascode gate comes from one VBP unit into two stacked NMOS diodes at the cascode current density, so both mirror drains stay near the diode voltage. The remaining systematic offset is under 0.5 mV at typical and slow and about 2 mV at fast, where it shows as a positive held error at 0.15 V.
+Both mirror outputs are cascoded. The cascode gate comes from one VBP unit into two stacked NMOS diodes at the cascode current density, so both mirror drains stay near the diode voltage. With 20 nA drawn from HOLD the loop now settles 0.9 mV (typical), 0.6 mV (slow) and 2.1 mV (fast) above its input. The fast figure shows as the larger positive held error at 0.15 V.
