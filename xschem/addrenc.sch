@@ -1,11 +1,13 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ---------------------------------------------------------------- addrenc.sch
+* One-hot leaf grants to address and VALID
+* ---------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------ addrenc.sch} 0 -460 0 0 0.3 0.3 {}
-T {One-hot leaf grants to address and VALID} 0 -430 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -350 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -320 0 0 {name=p3 lab=G0}
@@ -58,5 +60,5 @@ C {sg13g2_stdcells/sg13g2_nand2_1.sym} 500 600 0 0 {name=x6 VDD=VDD VSS=VSS pref
 C {lab_pin.sym} 440 580 0 0 {name=l26 sig_type=std_logic lab=NONELOW}
 C {lab_pin.sym} 440 620 0 0 {name=l27 sig_type=std_logic lab=NONEHIGH}
 C {lab_pin.sym} 560 600 0 1 {name=l28 sig_type=std_logic lab=VALID}
-T {x4, x5 unit size: one gate input each; x6 unit size: one synchronizer
+T {x4, x5 unit size: one gate input each. x6 unit size: one synchronizer
 input. Two inverting stages keep VALID no slower than the address bits.} 100 800 0 0 0.2 0.2 {}

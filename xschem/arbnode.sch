@@ -1,11 +1,13 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ---------------------------------------------------------------- arbnode.sch
+* Tree mutex node with filter and pointer
+* ---------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------ arbnode.sch} 0 -400 0 0 0.3 0.3 {}
-T {Tree mutex node with filter and pointer} 0 -370 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -300 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -270 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -240 0 0 {name=p3 lab=R0}
@@ -104,9 +106,9 @@ C {lab_pin.sym} 1080 500 0 0 {name=l36 sig_type=std_logic lab=N1}
 C {lab_pin.sym} 1120 470 0 1 {name=l37 sig_type=std_logic lab=M1}
 C {lab_pin.sym} 1120 530 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1120 500 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {M1, M3 w=0.84u: source fed from the other latch node, passes its high
-only once that node leads by a PMOS threshold; about a unit inverter's
-PMOS, so it charges three gate inputs in tens of ps.
+T {M1, M3 w=0.84u: the source is fed from the other latch node, so the
+output rises only once that node leads by a PMOS threshold. About a unit
+inverter's PMOS, it charges three gate inputs in tens of ps.
 M2, M4 w=0.42u: hold M0 (M1) low while the latch is undecided,
 small to keep the latch nodes lightly loaded.} 1180 200 0 0 0.2 0.2 {}
 T {---------------------------------------------------- grants to children} 1300 100 0 0 0.25 0.25 {}

@@ -1,11 +1,13 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------ chctl.sch
+* Channel controller with WAIT, TRK and FLAG latches
+* ---------------------------------------------------------------------------
+}
 G {}
 K {}
 V {}
 S {}
 E {}
-T {------------------------------------------------------------------ chctl.sch} 0 -460 0 0 0.3 0.3 {}
-T {Channel controller: WAIT, TRK and FLAG latches} 0 -430 0 0 0.3 0.3 {}
 C {iopin.sym} 40 -380 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 40 -350 0 0 {name=p2 lab=VSS}
 C {ipin.sym} 40 -320 0 0 {name=p3 lab=CMP}

@@ -1,4 +1,8 @@
-v {xschem version=3.4.7 file_version=1.2}
+v {xschem version=3.4.7 file_version=1.2
+* ------------------------------------------------------------------- tgsw.sym
+* Tree transmission gate symbol
+* ---------------------------------------------------------------------------
+}
 G {}
 K {type=subcircuit
 format="@name @pinlist @symname"
