@@ -20,10 +20,11 @@ netlists: $(NETLISTS)
 rtl: $(BUILD)/readseq.vvp
 
 # ----------------------------------------------------------------- schematics
+# A parent netlist holds its children, so every netlist follows every schematic.
 # xschem exits 1 with no netlist when several runs start without ~/.xschem
-$(BUILD)/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym)
+$(BUILD)/xschem/%.spice: $(SCHEMS) $(wildcard xschem/*.sym)
 	@mkdir -p $(@D) $(HOME)/.xschem
-	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
+	xschem -n -s -q -x --tcl 'set undo_type memory' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) xschem/$*.sch
 	@test -s $@
 	@! grep -q 'IS MISSING' $@ || (echo "$@: a symbol is missing" >&2; rm -f $@; false)
 

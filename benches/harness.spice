@@ -10,6 +10,11 @@
 vclk  clk   VSS pulse 0 {vdd} 10n 0.2n 0.2n 9.8n 20n
 vrstn rstn  VSS pwl 0 0 150n 0 150.5n {vdd}
 
+* d_cosim gives its outputs only after the first event, so the operating
+* point would see CLR, PRE and RST low and every latch of the IP undecided.
+* This power-on pulse holds them high until the sequencer's own reset acts.
+vpor  por   VSS pwl 0 {vdd} 50n {vdd} 50.5n 0
+
 * -------------------------------------------------------- inputs to logic
 * The IP's outputs see a kit buffer, as they would see the ADC's logic.
 xbvalid valid_b VALID VDDD VSS sg13g2_buf_1
@@ -32,16 +37,16 @@ aout [dconnect dpre dsample drst dclr7 dclr6 dclr5 dclr4 dclr3 dclr2 dclr1 dclr0
 .model toanalog dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=200p t_fall=200p
 
 xdconnect CONNECT connect_a VDDD VSS sg13g2_buf_4
-xdpre     PRE     pre_a     VDDD VSS sg13g2_buf_4
+xdpre     PRE     pre_a     por VDDD VSS sg13g2_or2_2
 xdsample  SAMPLE  sample_a  VDDD VSS sg13g2_buf_1
-xdrst     RST     rst_a     VDDD VSS sg13g2_buf_2
-xdclr7    CLR7    clr7_a    VDDD VSS sg13g2_buf_1
-xdclr6    CLR6    clr6_a    VDDD VSS sg13g2_buf_1
-xdclr5    CLR5    clr5_a    VDDD VSS sg13g2_buf_1
-xdclr4    CLR4    clr4_a    VDDD VSS sg13g2_buf_1
-xdclr3    CLR3    clr3_a    VDDD VSS sg13g2_buf_1
-xdclr2    CLR2    clr2_a    VDDD VSS sg13g2_buf_1
-xdclr1    CLR1    clr1_a    VDDD VSS sg13g2_buf_1
-xdclr0    CLR0    clr0_a    VDDD VSS sg13g2_buf_1
+xdrst     RST     rst_a     por VDDD VSS sg13g2_or2_2
+xdclr7    CLR7    clr7_a    por VDDD VSS sg13g2_or2_1
+xdclr6    CLR6    clr6_a    por VDDD VSS sg13g2_or2_1
+xdclr5    CLR5    clr5_a    por VDDD VSS sg13g2_or2_1
+xdclr4    CLR4    clr4_a    por VDDD VSS sg13g2_or2_1
+xdclr3    CLR3    clr3_a    por VDDD VSS sg13g2_or2_1
+xdclr2    CLR2    clr2_a    por VDDD VSS sg13g2_or2_1
+xdclr1    CLR1    clr1_a    por VDDD VSS sg13g2_or2_1
+xdclr0    CLR0    clr0_a    por VDDD VSS sg13g2_or2_1
 
 .ends harness
