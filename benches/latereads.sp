@@ -6,21 +6,21 @@
 * Eight equal 0.15 V pulses. The last read comes about 3 us after its peak,
 * on a tail of about 27 mV. A transient has no noise, so the starts are
 * staggered by fixed offsets of a few picoseconds to break the ties.
-bsrc0 src0 0 v = 0.15*((time-500000.0p)/1u)*exp(1-(time-500000.0p)/1u)*(time>500000.0p)
-bsrc1 src1 0 v = 0.15*((time-500003.1p)/1u)*exp(1-(time-500003.1p)/1u)*(time>500003.1p)
-bsrc2 src2 0 v = 0.15*((time-500007.3p)/1u)*exp(1-(time-500007.3p)/1u)*(time>500007.3p)
-bsrc3 src3 0 v = 0.15*((time-500001.7p)/1u)*exp(1-(time-500001.7p)/1u)*(time>500001.7p)
-bsrc4 src4 0 v = 0.15*((time-500009.2p)/1u)*exp(1-(time-500009.2p)/1u)*(time>500009.2p)
-bsrc5 src5 0 v = 0.15*((time-500005.4p)/1u)*exp(1-(time-500005.4p)/1u)*(time>500005.4p)
-bsrc6 src6 0 v = 0.15*((time-500002.6p)/1u)*exp(1-(time-500002.6p)/1u)*(time>500002.6p)
-bsrc7 src7 0 v = 0.15*((time-500008.1p)/1u)*exp(1-(time-500008.1p)/1u)*(time>500008.1p)
+bsrc0 src0 0 v = 0.15*((time-800000.0p)/1u)*exp(1-(time-800000.0p)/1u)*(time>800000.0p)
+bsrc1 src1 0 v = 0.15*((time-800003.1p)/1u)*exp(1-(time-800003.1p)/1u)*(time>800003.1p)
+bsrc2 src2 0 v = 0.15*((time-800007.3p)/1u)*exp(1-(time-800007.3p)/1u)*(time>800007.3p)
+bsrc3 src3 0 v = 0.15*((time-800001.7p)/1u)*exp(1-(time-800001.7p)/1u)*(time>800001.7p)
+bsrc4 src4 0 v = 0.15*((time-800009.2p)/1u)*exp(1-(time-800009.2p)/1u)*(time>800009.2p)
+bsrc5 src5 0 v = 0.15*((time-800005.4p)/1u)*exp(1-(time-800005.4p)/1u)*(time>800005.4p)
+bsrc6 src6 0 v = 0.15*((time-800002.6p)/1u)*exp(1-(time-800002.6p)/1u)*(time>800002.6p)
+bsrc7 src7 0 v = 0.15*((time-800008.1p)/1u)*exp(1-(time-800008.1p)/1u)*(time>800008.1p)
 
 * SETTLE = 7
 xseq vddd 0 valid addr2 addr1 addr0 vddd vddd vddd
 + connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
 
 .option method=gear reltol=1e-4
-.tran 0.5n 6.5u 0 5n
+.tran 0.5n 6.8u 0 5n
 
 .control
 set num_threads=1

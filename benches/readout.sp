@@ -4,22 +4,23 @@
 
 * ----------------------------------------------------------------- events
 * CR-RC pulses with 1 us peaking. Channel 3 takes a second, small event
-* 4 us after its first while the 0.45 V peak of channel 5 is cleared.
-bsrc0 src0 0 v = 0.40*((time-5.5u)/1u)*exp(1-(time-5.5u)/1u)*(time>5.5u)
-bsrc1 src1 0 v = 0.15*((time-2.5u)/1u)*exp(1-(time-2.5u)/1u)*(time>2.5u) + 0.42*((time-9.5u)/1u)*exp(1-(time-9.5u)/1u)*(time>9.5u)
-bsrc2 src2 0 v = 0.35*((time-7.5u)/1u)*exp(1-(time-7.5u)/1u)*(time>7.5u)
-bsrc3 src3 0 v = 0.45*((time-0.5u)/1u)*exp(1-(time-0.5u)/1u)*(time>0.5u) + 0.18*((time-4.5u)/1u)*exp(1-(time-4.5u)/1u)*(time>4.5u)
-bsrc4 src4 0 v = 0.20*((time-8.5u)/1u)*exp(1-(time-8.5u)/1u)*(time>8.5u)
-bsrc5 src5 0 v = 0.45*((time-3.5u)/1u)*exp(1-(time-3.5u)/1u)*(time>3.5u)
-bsrc6 src6 0 v = 0.30*((time-1.5u)/1u)*exp(1-(time-1.5u)/1u)*(time>1.5u)
-bsrc7 src7 0 v = 0.25*((time-6.5u)/1u)*exp(1-(time-6.5u)/1u)*(time>6.5u)
+* 4.5 us after its first, once its tail has fallen below the baseline less
+* the threshold, and the 0.45 V peak of channel 5 is cleared while it rises.
+bsrc0 src0 0 v = 0.40*((time-6.3u)/1u)*exp(1-(time-6.3u)/1u)*(time>6.3u)
+bsrc1 src1 0 v = 0.15*((time-2.8u)/1u)*exp(1-(time-2.8u)/1u)*(time>2.8u) + 0.42*((time-9.9u)/1u)*exp(1-(time-9.9u)/1u)*(time>9.9u)
+bsrc2 src2 0 v = 0.35*((time-8.3u)/1u)*exp(1-(time-8.3u)/1u)*(time>8.3u)
+bsrc3 src3 0 v = 0.45*((time-0.8u)/1u)*exp(1-(time-0.8u)/1u)*(time>0.8u) + 0.18*((time-5.3u)/1u)*exp(1-(time-5.3u)/1u)*(time>5.3u)
+bsrc4 src4 0 v = 0.20*((time-9.3u)/1u)*exp(1-(time-9.3u)/1u)*(time>9.3u)
+bsrc5 src5 0 v = 0.45*((time-4.1u)/1u)*exp(1-(time-4.1u)/1u)*(time>4.1u)
+bsrc6 src6 0 v = 0.30*((time-1.8u)/1u)*exp(1-(time-1.8u)/1u)*(time>1.8u)
+bsrc7 src7 0 v = 0.25*((time-7.3u)/1u)*exp(1-(time-7.3u)/1u)*(time>7.3u)
 
 * SETTLE = 3
 xseq vddd 0 valid addr2 addr1 addr0 0 vddd vddd
 + connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
 
 .option method=gear reltol=1e-4
-.tran 0.5n 11.2u 0 5n
+.tran 0.5n 11.6u 0 5n
 
 .control
 set num_threads=1
@@ -29,7 +30,7 @@ run
 
 * supply power after reset
 let supply_power = -v(vdd)*i(vdd)
-meas tran power_w avg supply_power from=0.5u to=11.2u
+meas tran power_w avg supply_power from=0.5u to=11.6u
 let power_uw = power_w*1e6
 print power_uw
 
