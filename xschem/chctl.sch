@@ -41,12 +41,12 @@ T {---------------------------------------------------- TRK} 100 260 0 0 0.25 0.
 C {sg13g2_stdcells/sg13g2_o21ai_1.sym} 200 340 0 0 {name=x4 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 120 300 0 0 {name=l9 sig_type=std_logic lab=CMPB}
 C {lab_pin.sym} 120 340 0 0 {name=l10 sig_type=std_logic lab=TRK}
-C {lab_pin.sym} 120 380 0 0 {name=l11 sig_type=std_logic lab=WAITB}
+C {lab_pin.sym} 120 380 0 0 {name=l11 sig_type=std_logic lab=ARM}
 C {lab_pin.sym} 280 340 0 1 {name=l12 sig_type=std_logic lab=TRKB}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 500 340 0 0 {name=x5 VDD=VDD VSS=VSS prefix=sg13g2_ }
 C {lab_pin.sym} 460 340 0 0 {name=l13 sig_type=std_logic lab=TRKB}
 C {lab_pin.sym} 540 340 0 1 {name=l14 sig_type=std_logic lab=TRK}
-T {x4, x5 unit size: TRK = !WAIT & (!CMP | TRK), set when CMP is low
+T {x4, x5 unit size: TRK = ARM & (!CMP | TRK), set when CMP is low
 outside WAIT and cleared by WAIT. Three gate inputs on TRK.} 100 400 0 0 0.2 0.2 {}
 T {---------------------------------------------------- FLAG} 100 480 0 0 0.25 0.25 {}
 C {sg13g2_stdcells/sg13g2_a21oi_1.sym} 200 560 0 0 {name=x6 VDD=VDD VSS=VSS prefix=sg13g2_ }
@@ -90,3 +90,13 @@ C {lab_pin.sym} 440 1080 0 0 {name=l36 sig_type=std_logic lab=GNT}
 C {lab_pin.sym} 440 1120 0 0 {name=l37 sig_type=std_logic lab=CONNECT}
 C {lab_pin.sym} 560 1100 0 1 {name=l38 sig_type=std_logic lab=SELB}
 T {x13, x14 unit size: SEL = GNT & CONNECT and SELB, one leaf switch half each} 140 1150 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_dlygate4sd3_1.sym} 1100 120 0 0 {name=x15 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1060 120 0 0 {name=l40 sig_type=std_logic lab=WAITB}
+C {lab_pin.sym} 1140 120 0 1 {name=l41 sig_type=std_logic lab=WAITBD}
+C {sg13g2_stdcells/sg13g2_and2_1.sym} 1400 120 0 0 {name=x16 VDD=VDD VSS=VSS prefix=sg13g2_ }
+C {lab_pin.sym} 1340 100 0 0 {name=l42 sig_type=std_logic lab=WAITB}
+C {lab_pin.sym} 1340 140 0 0 {name=l43 sig_type=std_logic lab=WAITBD}
+C {lab_pin.sym} 1460 120 0 1 {name=l44 sig_type=std_logic lab=ARM}
+T {x15, x16: ARM rises a delay gate after WAIT falls and falls with WAIT.
+WAIT clears on the edge of CMP, so TRK must not see WAIT low
+before CMPB has settled low, or it sets on the same edge.} 1040 160 0 0 0.2 0.2 {}
