@@ -19,7 +19,7 @@ bsrc7 src7 0 v = 0.15*((time-800008.1p)/1u)*exp(1-(time-800008.1p)/1u)*(time>800
 xseq vddd 0 valid addr2 addr1 addr0 vddd vddd vddd
 + connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .tran 0.5n 6.8u 0 5n
 
 .control

@@ -70,7 +70,7 @@ xwbus bus 0 cparasitic c=10f
 xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .tran 0.5n 3.5u 0 5n
 
 .control
