@@ -2,7 +2,7 @@
 
 ## 1 Cause
 
-The first bias cell mirrored IREF with a plain NMOS diode and one NMOS mirror device into the PMOS diode that makes VBP. The diode ran at 0.27 V across it and the mirror device at about 0.8 V. The lv NMOS unit (w = 2 um, l = 1 um) has an output conductance of about 0.9 times its current per volt at 1 uA, so the VBP branch carried 14.4 uA instead of 10 uA at tt. Every PMOS source in the design then ran 44 % high, and VMID came out at 0.43 V.
+The first bias cell mirrored IREF with a plain NMOS diode and one NMOS mirror device into the PMOS diode that makes VBP. The diode ran at 0.27 V across it and the mirror device at about 0.8 V. The lv NMOS unit (w = 2 um, l = 1 um) has an output conductance of about 0.9 times its current per volt at 1 uA, so the VBP branch carried about 14.4 uA instead of 10 uA at tt. Every PMOS source in the design then ran about 44 % high, and VMID came out at 0.43 V.
 
 ## 2 Fix
 

@@ -2,7 +2,7 @@
 
 ## 1 Cause
 
-The first buffer was a plain two-stage op-amp with an NMOS mirror under the PMOS pair and an NMOS common-source output stage. Its DC gain was 40 to 52 dB at tt. The lv NMOS has a ratio of output conductance to current of 0.5 to 1.4 per volt from l = 0.5 um to l = 4 um, so no NMOS drain can hold a high-impedance node. The PMOS is five to ten times better at l = 0.5 um or more.
+The first buffer was a plain two-stage op-amp with an NMOS mirror under the PMOS pair and an NMOS common-source output stage. Its DC gain was 40 to 52 dB at tt. With 0.3 to 0.5 V across it, the lv NMOS has an output conductance of 0.4 to 1.1 times its current per volt from l = 4 um down to l = 0.5 um, so no NMOS drain can hold a high-impedance node. The lv PMOS at l = 0.5 um or more has 0.04 to 0.25 per volt.
 
 ## 2 Fix
 
