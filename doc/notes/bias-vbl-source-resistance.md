@@ -6,4 +6,4 @@ VMID is fed by a current source of ten VBP units, so all of the ladder current r
 
 ## 2 Status
 
-This is not fixed. The bias keeps the 10 uA ladder and treats VBL and VMID as high-impedance nodes, as the shared contract of the blocks defines them. A shift below 5 mV needs a source resistance below 5 kOhm, which takes about 20 uA in the bottom resistor or an active follower on VBL. The effect on a neighbouring channel has to be judged in the readout bench.
+This is not fixed. The bias keeps the 10 uA ladder that the architecture (section 2) gives it, so VBL and VMID stay high-impedance nodes. A shift below 5 mV needs a source resistance below 5 kOhm, which takes about 20 uA in the bottom resistor or an active follower on VBL. The effect on a neighbouring channel has to be judged in the readout bench.
