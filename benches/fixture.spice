@@ -7,9 +7,11 @@
 .include benches/harness.spice
 
 * ----------------------------------------------------------------- supplies
-* The sequencer's buffers run from VDDD, so VDD carries the IP alone.
-vdd  vdd  0 {vdd}
-vddd vddd 0 {vdd}
+* The sequencer's buffers run from VDDD, so VDD carries the IP alone. Both
+* ramp up in 100 ns: the operating point at zero supply always converges,
+* where one at full supply can fail on a mismatch sample's latches.
+vdd  vdd  0 pwl 0 0 100n {vdd}
+vddd vddd 0 pwl 0 0 100n {vdd}
 iref vdd  iref 10u
 
 * 1 kOhm source impedance

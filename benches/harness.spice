@@ -6,14 +6,14 @@
 + CONNECT PRE SAMPLE RST CLR0 CLR1 CLR2 CLR3 CLR4 CLR5 CLR6 CLR7
 
 * ------------------------------------------------------ clock and reset
-* 50 MHz with 200 ps edges; reset held for the first 150 ns
+* 50 MHz with 200 ps edges; reset held for the first 180 ns
 vclk  clk   VSS pulse 0 {vdd} 10n 0.2n 0.2n 9.8n 20n
-vrstn rstn  VSS pwl 0 0 150n 0 150.5n {vdd}
+vrstn rstn  VSS pwl 0 0 180n 0 180.5n {vdd}
 
-* d_cosim gives its outputs only after the first event, so the operating
-* point would see CLR, PRE and RST low and every latch of the IP undecided.
-* This power-on pulse holds them high until the sequencer's own reset acts.
-vpor  por   VSS pwl 0 {vdd} 50n {vdd} 50.5n 0
+* d_cosim gives its outputs only after the first event, and the supplies
+* ramp for 100 ns. This power-on pulse holds CLR, PRE and RST high through
+* the ramp, until the sequencer's own reset has long acted.
+vpor  por   VSS pwl 0 {vdd} 160n {vdd} 160.5n 0
 
 * -------------------------------------------------------- inputs to logic
 * The IP's outputs see a kit buffer, as they would see the ADC's logic.

@@ -4,8 +4,9 @@
 * nodes reach BUS through M0, as channels 0, 1 and 2 do in the tree.
 
 * ----------------------------------------------------------------- supplies
-vdd  vdd  0 {vdd}
-vddd vddd 0 {vdd}
+* Supplies ramp up in 100 ns, so the operating point is taken at zero supply.
+vdd  vdd  0 pwl 0 0 100n {vdd}
+vddd vddd 0 pwl 0 0 100n {vdd}
 iref vdd  iref 10u
 
 * ----------------------------------------------------------------- inputs
