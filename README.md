@@ -1,0 +1,104 @@
+# suktree
+
+suktree is an eight-channel asynchronous peak-readout multiplexer for a
+photon-counting X-ray detector on IHP SG13G2, built as a hard block for
+detector tiles. Each channel holds the peak of its shaped pulse on a 5 pF MIM
+capacitor and raises a flag once the pulse has fallen past that peak. A
+clockless tree of seven mutex nodes grants one flagged channel at a time, the
+grants close a matching tree of transmission gates to a unity-gain buffer that
+drives the shared ADC, and they are encoded into a 3-bit address. A small
+sequencer clocked at 50 MHz waits a settling count, strobes the ADC, then
+clears the channel and resets its hold. The supply range is 1.08 to 1.32 V over
+0 to 85 C.
+
+```
+IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BUS --> buffer --> VOUT (ADC, 2 pF)
+        |                          |                                      |
+        +--> comparator <----------+                                prech to VMID
+                 | CMP
+               chctl --FLAG--> arbnode x4 --> arbnode x2 --> root arbnode (grant tied high)
+                 ^                  grants return down the same path
+               CLR[k]               leaf grants --> addrenc --> ADDR[2:0], VALID --> readseq
+                                    readseq --> CONNECT, PRE, SAMPLE, CLR[7:0], RST
+```
+
+## 1 Status
+
+This is the first cut: every block exists as transistors, the whole circuit
+reads events at the typical corner with the sequencer in the loop, and every
+row of the specification has a bench or a line in `signoff/pending`. Corners
+and mismatch are not closed, nothing is drawn, and the model, the sequencer's
+own benches and flow, the planted faults and the datasheet are not built yet.
+
+## 2 Results
+
+The table below holds every row of the signoff configuration with its figure
+at each corner. All figures come from schematics (junction areas from the kit
+wrappers, estimated wire loads), none from an extracted layout or the model.
+RESULTS_SOURCE
+
+RESULTS_TABLE
+
+## 3 Operating points
+
+The amplifiers were biased from the bias cell with 10 uA of IREF. The
+headroom is VDD less the tail's saturation voltage less the input pair's
+source-gate voltage at the highest input (0.45 V, 0.46 V for the buffer), and
+must be at least 0.46 V at ss. These figures come from operating-point runs of
+the schematics made while designing each block, which are not part of CI.
+
+| Amplifier | Current at tt | Current at ss | Headroom at tt | Headroom at ss |
+|---|---|---|---|---|
+| Peak detector OTA (tail) | 4.00 uA | 3.86 uA | 0.729 V | 0.557 V |
+| Peak detector OTA (whole, at balance) | about 9 uA | | | |
+| Comparator (tail) | 1.99 uA | 1.90 uA | 0.682 V | 0.507 V |
+| Buffer (tail / whole) | 16.3 uA / 93.5 uA | 15.7 uA / 90.5 uA | 0.730 V | 0.548 V |
+| Bias (with IREF and ladder) | 30.5 uA | 30.2 uA | | |
+
+The OTA draws about 9 uA against the 4 uA planned, because its cascoded
+mirrors and the replica branch cost current, and the buffer draws about 93 uA
+against 80 uA, because its output sink must discharge the 2 pF faster than the
+first stage slews. The power row holds with both. VBL and VMID come from a
+ladder whose source resistance is 9.6 kOhm, so a channel returning to the
+baseline moves VBL by up to about 10 mV, against the 5 mV that the plan
+expects. That item is open in `signoff/pending`.
+
+## 4 Use
+
+The required tools are installed with the machine image: ngspice 45, xschem,
+Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
+project's sign-off command. Only a `signoff run` whose last line is
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
+is on the pending list. The two commands below do all the set-up on a fresh
+machine.
+
+```
+bash tools/setup.sh && make readout     # the readout bench at tt, with its reads and errors
+bash tools/setup.sh && make test        # pytest, the mutex bench, then signoff run
+```
+
+`make test` is the test command that CI (`.ci/run`) calls. It runs the pytest
+tests of the measurement code, the mutex bench (`tools/mutex.py`), and
+`signoff run signoff/suktree.toml` in whole, then CI prints `signoff/pending`.
+
+## 5 Files
+
+The files are laid out as follows.
+
+| Path | Contents |
+|---|---|
+| `xschem/` | Leaf cells, one block a schematic: slice, pdota, pdhold, cmpr, chctl, arbnode, tgsw, prech, addrenc, buffer, bias |
+| `spice/` | Hand-written upper levels: `tree.spice`, `suktree.spice` |
+| `rtl/readseq.sv` | Read sequencer |
+| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper |
+| `suktree/` | Python measurement code (reads at the falling edge of SAMPLE) |
+| `tools/` | Set-up, and the mutex bench's runner |
+| `tests/` | pytest tests; `tests/cases/` holds the inputs they read, with their generator |
+| `signoff/` | Configuration, the locked limits (a copy), and the pending list |
+| `doc/` | The design review table and the notes on design failures |
+
+## 6 Run times
+
+CPU times are from single-threaded ngspice runs on this machine.
+
+RUN_TIMES
