@@ -35,9 +35,28 @@ own benches and flow, the planted faults and the datasheet are not built yet.
 The table below holds every row of the signoff configuration with its figure
 at each corner. All figures come from schematics (junction areas from the kit
 wrappers, estimated wire loads), none from an extracted layout or the model.
-RESULTS_SOURCE
+The figures below come from `signoff sim` runs of single benches made while designing. The figures of the whole CI run are listed in `build/signoff/suktree/report.json` after `make test`.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss | ff |
+|---|---|---|---|---|
+| readout_tt, readout (faults) | 0 | see 1 | not run yet | not run yet |
+| all_flags (errors) | 0 | 0 | not run yet | not run yet |
+| latency | 6 ns at ss | 1.23 ns | 2.05 ns | 0.83 ns |
+| peak_error (schematic) | 15 mV | see 1 | not run yet | not run yet |
+| mismatch, 40 samples | 25 mV at ss | | 8.24 mV | |
+| settling | 60 ns | 45.1 ns | 47.8 ns | 43.5 ns |
+| buffer_pm | 60 deg | 72.5 deg | 69.6 deg | 71.0 deg |
+| pd_pm | 45 deg | 53.0 deg | 56.1 deg | 50.3 deg |
+| power | 400 uW at tt | see 1 | | |
+| model_agree | 3 mV | no model yet | no model yet | no model yet |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | not built yet | | |
+| droop (stretch) | 1 mV at ff | 0.32 mV | 0.29 mV | 0.46 mV |
+| queued_error (own) | 15 mV | 2.33 mV | not run yet | not run yet |
+| late_reads (own) | 0 | 0 | not run yet | not run yet |
+| late_error (own) | 15 mV | 3.11 mV | not run yet | not run yet |
+| chctl_states (own) | 0 | 0 | 0 | 0 |
+
+Note 1: the readout bench at tt did not finish within the 30 minutes that a run was first given, and now has 60.
 
 ## 3 Operating points
 
@@ -101,4 +120,8 @@ The files are laid out as follows.
 
 CPU times are from single-threaded ngspice runs on this machine.
 
-RUN_TIMES
+| Run | CPU time |
+|---|---|
+| allflags at tt | 1207 s |
+| slicemc, 40 samples at ss | 2415 s in all |
+| mutex bench | 67 to 95 s |
