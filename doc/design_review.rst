@@ -118,8 +118,11 @@ yet, and its part stands in ``signoff/pending``.
      - No row holds the error of a read that waited in the queue, where droop
        and input-pair coupling grow.
      - Risks peak_error
-     - The error of queued reads is measured and held to 15 mV. Coupling of
-       the input pairs' common sources into HOLD is a budget term.
+     - The error of queued reads is measured and held to 15 mV. The peak
+       detector's input is switched from IN to HOLD once charging stops, so
+       the falling input no longer couples into HOLD through the pair's
+       common source (1.3 mV over 10 us before). Coupling stays a budget
+       term for the datasheet.
      - ``allflags`` bench with 0.45 V peaks, own row queued_error.
    * - C3
      - A model compared with a slice alone misses charge sharing, buffer

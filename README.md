@@ -33,30 +33,39 @@ own benches and flow, the planted faults and the datasheet are not built yet.
 ## 2 Results
 
 The table below holds every row of the signoff configuration with its figure
-at each corner. All figures come from schematics (junction areas from the kit
-wrappers, estimated wire loads), none from an extracted layout or the model.
-The figures below come from `signoff sim` runs of single benches made while designing. The figures of the whole CI run are listed in `build/signoff/suktree/report.json` after `make test`.
+at each corner, from one `bash .ci/run` on a clean clone (`signoff run
+signoff/suktree.toml`, verdict SIGNOFF FAIL on the readout row at ff, which
+is now on the pending list). All figures come from schematics (junction areas
+from the kit wrappers, estimated wire loads), none from an extracted layout or
+the model. The rows marked own are the project's, beside the specification's.
 
 | Row | Limit | tt | ss | ff |
 |---|---|---|---|---|
-| readout_tt, readout (faults) | 0 | see 1 | not run yet | not run yet |
-| all_flags (errors) | 0 | 0 | not run yet | not run yet |
-| latency | 6 ns at ss | 1.23 ns | 2.05 ns | 0.83 ns |
-| peak_error (schematic) | 15 mV | see 1 | not run yet | not run yet |
-| mismatch, 40 samples | 25 mV at ss | | 8.24 mV | |
-| settling | 60 ns | 45.1 ns | 47.8 ns | 43.5 ns |
-| buffer_pm | 60 deg | 72.5 deg | 69.6 deg | 71.0 deg |
-| pd_pm | 45 deg | 53.0 deg | 56.1 deg | 50.3 deg |
-| power | 400 uW at tt | see 1 | | |
-| model_agree | 3 mV | no model yet | no model yet | no model yet |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | not built yet | | |
-| droop (stretch) | 1 mV at ff | 0.32 mV | 0.29 mV | 0.46 mV |
-| queued_error (own) | 15 mV | 2.33 mV | not run yet | not run yet |
-| late_reads (own) | 0 | 0 | not run yet | not run yet |
-| late_error (own) | 15 mV | 3.11 mV | not run yet | not run yet |
+| readout_tt (faults) | 0 | 0 | | |
+| readout (faults) | 0 | 0 | 0 | 1, pending |
+| all_flags (errors) | 0 | 0 | 0 | 0 |
+| latency | 6 ns, at ss | | 2.05 ns | |
+| peak_error (schematic) | 15 mV | 3.07 mV | 3.23 mV | 3.81 mV |
+| mismatch, 40 samples | 25 mV, at ss | | 8.24 mV | |
+| settling (up, down) | 60 ns | 39.0, 45.1 ns | 45.4, 47.8 ns | 33.3, 43.5 ns |
+| buffer_pm (worst of 0.1, 0.3, 0.46 V in) | 60 deg | 72.5 deg | 69.6 deg | 71.0 deg |
+| pd_pm (full, a tenth of the tracking current) | 45 deg | 63.8, 53.0 deg | 66.3, 56.1 deg | 60.9, 50.3 deg |
+| power | 400 uW, at tt | 262.9 uW | | |
+| model_agree | 3 mV | not built | not built | not built |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | not built | | |
+| droop (stretch) | 1 mV, at ff | | | 0.46 mV |
 | chctl_states (own) | 0 | 0 | 0 | 0 |
+| queued_error (own) | 15 mV | 2.33 mV | 1.73 mV | 3.16 mV |
+| late_reads (own) | 0 | 0 | 0 | 0 |
+| late_error (own) | 15 mV | 3.11 mV | 3.28 mV | 3.87 mV |
 
-Note 1: the readout bench at tt did not finish within the 30 minutes that a run was first given, and now has 60.
+The readout at ff misses the second event of channel 3, which comes 4.5 us
+after its 0.45 V event. At ff that channel leaves WAIT, where the tail of the
+first pulse must fall below VBL less the comparator threshold, only about
+4.5 us after the first event, so the second arrives while the channel still
+rejects its own tail. The dead time after a 0.45 V event is therefore 4.3 us
+at tt and about 4.5 us at ff. The lone-request latency is held at ss only, and
+power at tt only, as the specification gives them.
 
 ## 3 Operating points
 
@@ -118,10 +127,16 @@ The files are laid out as follows.
 
 ## 6 Run times
 
-CPU times are from single-threaded ngspice runs on this machine.
+The times below are wall times of single-threaded ngspice runs in that CI run,
+with eight runs sharing the eight cores, so they are close to CPU times. The
+whole `.ci/run` took 2836 s (47 minutes) of wall time, over the 30 minutes
+aimed at, because one readout run takes about 40 minutes.
 
-| Run | CPU time |
-|---|---|
-| allflags at tt | 1207 s |
-| slicemc, 40 samples at ss | 2415 s in all |
-| mutex bench | 67 to 95 s |
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| readout (11.6 us) | 2500 s | 2546 s | 2141 s |
+| allflags (4.8 us) | 1198 s | 1139 s | 1085 s |
+| latereads (6.8 us) | 1491 s | 1532 s | 1434 s |
+| slicemc (3.5 us), one sample | | 63 s | |
+| latency | | 206 s | |
+| mutex bench, 28 runs at tt | 78 s of CPU | | |
