@@ -26,9 +26,10 @@ yet, and its part stands in ``signoff/pending``.
      - Breaks function
      - HOLD is discharged to VSS by a stacked NMOS pair while CLR is high, and
        returns to VBL through the baseline switch and about 100 kOhm.
-     - ``readout`` bench: a 0.18 V event on channel 3, 4 us after its 0.45 V
-       event, while the 0.45 V peak of channel 5 is cleared (rows
-       readout_tt, readout, peak_error).
+     - ``readout`` bench: a 0.18 V event on channel 3, 4.5 us after its
+       0.45 V event, while the 0.45 V peak of channel 5 is cleared (rows
+       readout_tt, readout, peak_error). Read correctly at tt and ss; at ff
+       it falls in the channel's own dead time and is listed as a miss.
    * - R2
      - An idle hold held only by the OTA leaks upward at ff and 85 C and the
        channel goes blind in about 140 us.
