@@ -72,8 +72,11 @@ power at tt only, as the specification gives them.
 The amplifiers were biased from the bias cell with 10 uA of IREF. The
 headroom is VDD less the tail's saturation voltage less the input pair's
 source-gate voltage at the highest input (0.45 V, 0.46 V for the buffer), and
-must be at least 0.46 V at ss. These figures come from operating-point runs of
-the schematics made while designing each block, which are not part of CI.
+must be at least 0.46 V at ss. All figures are from schematics. The buffer and
+bias figures come from the `biasop` bench (`signoff sim signoff/suktree.toml
+biasop --corner tt`, and `ss`), which is in the configuration but backs no
+row. The peak detector and comparator figures come from operating-point decks
+of the slice run while it was designed, which are not committed.
 
 | Amplifier | Current at tt | Current at ss | Headroom at tt | Headroom at ss |
 |---|---|---|---|---|
