@@ -45,9 +45,10 @@ mutex: netlists
 signoff: all
 	signoff run $(CONFIG)
 
-# The main job: one readout run at the typical corner
+# The main job: one readout run at the typical corner, then its reads
 readout: all
 	signoff sim $(CONFIG) readout --corner tt
+	cat $(BUILD)/signoff/suktree.sim.readout/spec/readout/tt/post.log
 
 clean:
 	rm -rf $(BUILD)
