@@ -33,9 +33,10 @@ own benches and flow, the planted faults and the datasheet are not built yet.
 ## 2 Results
 
 The table below holds every row of the signoff configuration with its figure
-at each corner, from one `bash .ci/run` on a clean clone (`signoff run
-signoff/suktree.toml`, verdict SIGNOFF FAIL on the readout row at ff, which
-is now on the pending list). All figures come from schematics (junction areas
+at each corner, from `bash .ci/run` on a clean clone (`signoff run
+signoff/suktree.toml` in whole). Its last line was `SIGNOFF OPEN`: every item
+that failed is on the pending list, so the IP is not signed off. An earlier
+run of the same benches gave the same figures. All figures come from schematics (junction areas
 from the kit wrappers, estimated wire loads), none from an extracted layout or
 the model. The rows marked own are the project's, beside the specification's.
 
@@ -132,14 +133,14 @@ The files are laid out as follows.
 
 The times below are wall times of single-threaded ngspice runs in that CI run,
 with eight runs sharing the eight cores, so they are close to CPU times. The
-whole `.ci/run` took 2836 s (47 minutes) of wall time, over the 30 minutes
-aimed at, because one readout run takes about 40 minutes.
+whole `.ci/run` took 3035 s (51 minutes) of wall time on eight cores, over the
+30 minutes aimed at, because one readout run takes about 45 minutes.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| readout (11.6 us) | 2500 s | 2546 s | 2141 s |
-| allflags (4.8 us) | 1198 s | 1139 s | 1085 s |
-| latereads (6.8 us) | 1491 s | 1532 s | 1434 s |
+| readout (11.6 us) | 2633 s | 2802 s | 2323 s |
+| allflags (4.8 us) | 1291 s | 1233 s | 1210 s |
+| latereads (6.8 us) | 1526 s | 1580 s | 1480 s |
 | slicemc (3.5 us), one sample | | 63 s | |
 | latency | | 206 s | |
-| mutex bench, 28 runs at tt | 78 s of CPU | | |
+| mutex bench, 28 runs at tt | 93 s of CPU | | |
