@@ -62,7 +62,8 @@ xsw1 vdd 0 l1 m0 gntc pre tgsw
 xsw2 vdd 0 m0 bus m0grant pre tgsw
 xpre vdd 0 bus vmid pre prech
 
-* wire loads of the path, as in the tree
+* Estimated wire loads of the path. M0 and BUS carry 10 fF here against the
+* tree's 15 fF, and the switches of the other channels are absent.
 xwl0  l0  0 cparasitic c=10f
 xwl1  l1  0 cparasitic c=10f
 xwm0  m0  0 cparasitic c=10f
