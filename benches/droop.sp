@@ -38,20 +38,20 @@ bin     src  0  v = time > tstart ? 0.45*(time-tstart)/tpeak*exp(1-(time-tstart)
 xrin    src  in  vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
 
 * ---------------------------------------------------------------- slice
-x1      vdd vss in vbp vbn vbl clr chg chgb bl blb vss vdd out cmp slice
+x1      vdd vss in vbp vbn vbl clr chg chgb bl blb vss vdd out cmp hold hold slice
 xro     midsrc  out  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
 xco     out  vss  cparasitic  C=50f
 
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save x1.hold cmp
+save hold cmp
 tran 5n 12.6u 0 20n
 
 * ---------------------------------------------------------------- droop
 meas tran tflag when v(cmp)=0.6 rise=1 from=2u
-meas tran hstart find v(x1.hold) at=2.6u
-meas tran hend find v(x1.hold) at=12.6u
+meas tran hstart find v(hold) at=2.6u
+meas tran hend find v(hold) at=12.6u
 let change_mv = (hend - hstart)*1000
 let droop_mv = abs(change_mv)
 print change_mv droop_mv

@@ -50,9 +50,9 @@ xgm0 m0grant l0grant gntc vddd 0 sg13g2_or2_1
 * ------------------------------------------------------------------ device
 xbias vdd 0 iref vbp vbn vbl vmid bias
 
-xsa vdd 0 ina vbp vbn vbl clra chga chgba bla blba sela selba l0 cmpa slice
-xsb vdd 0 inb vbp vbn vbl clrb chgb chgbb blb blbb selb selbb l0 cmpb slice
-xsc vdd 0 inc vbp vbn vbl clrc chgc chgbc blc blbc selc selbc l1 cmpc slice
+xsa vdd 0 ina vbp vbn vbl clra chga chgba bla blba sela selba l0 cmpa holda holda slice
+xsb vdd 0 inb vbp vbn vbl clrb chgb chgbb blb blbb selb selbb l0 cmpb holdb holdb slice
+xsc vdd 0 inc vbp vbn vbl clrc chgc chgbc blc blbc selc selbc l1 cmpc holdc holdc slice
 xca vdd 0 cmpa clra gnta con flaga chga chgba bla blba sela selba chctl
 xcb vdd 0 cmpb clrb gntb con flagb chgb chgbb blb blbb selb selbb chctl
 xcc vdd 0 cmpc clrc gntc con flagc chgc chgbc blc blbc selc selbc chctl

@@ -43,9 +43,9 @@ xrin3   src3  in3  vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
 
 * ---------------------------------------------------------------- slices
 * Each leaf switch stays open onto a tree node held at VMID through 10 kOhm.
-x1      vdd vss in1 vbp vbn vbl clr chg chgb bl blb vss vdd out1 cmp1 slice
-x2      vdd vss in2 vbp vbn vbl clr chg chgb bl blb vss vdd out2 cmp2 slice
-x3      vdd vss in3 vbp vbn vbl clr chg chgb bl blb vss vdd out3 cmp3 slice
+x1      vdd vss in1 vbp vbn vbl clr chg chgb bl blb vss vdd out1 cmp1 hold1 hold1 slice
+x2      vdd vss in2 vbp vbn vbl clr chg chgb bl blb vss vdd out2 cmp2 hold2 hold2 slice
+x3      vdd vss in3 vbp vbn vbl clr chg chgb bl blb vss vdd out3 cmp3 hold3 hold3 slice
 xro1    midsrc  out1  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
 xro2    midsrc  out2  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
 xro3    midsrc  out3  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
@@ -56,16 +56,16 @@ xco3    out3  vss  cparasitic  C=50f
 .option method=gear reltol=1e-4
 .control
 set num_threads=1
-save in1 in2 in3 x1.hold x2.hold x3.hold cmp1 cmp2 cmp3
+save in1 in2 in3 hold1 hold2 hold3 cmp1 cmp2 cmp3
 tran 2n 4.2u 0 5n
 
 * ---------------------------------------------------------------- held peak error
 meas tran inpk1 max v(in1) from=2u to=4.2u
 meas tran inpk2 max v(in2) from=2u to=4.2u
 meas tran inpk3 max v(in3) from=2u to=4.2u
-meas tran held1 find v(x1.hold) at=4u
-meas tran held2 find v(x2.hold) at=4u
-meas tran held3 find v(x3.hold) at=4u
+meas tran held1 find v(hold1) at=4u
+meas tran held2 find v(hold2) at=4u
+meas tran held3 find v(hold3) at=4u
 let error150_mv = (held1 - inpk1)*1000
 let error300_mv = (held2 - inpk2)*1000
 let error450_mv = (held3 - inpk3)*1000
@@ -75,9 +75,9 @@ print error150_mv error300_mv error450_mv
 meas tran tflag1 when v(cmp1)=0.6 rise=1 from=3u
 meas tran tflag2 when v(cmp2)=0.6 rise=1 from=3u
 meas tran tflag3 when v(cmp3)=0.6 rise=1 from=3u
-meas tran hflag1 find v(x1.hold) at=tflag1
+meas tran hflag1 find v(hold1) at=tflag1
 meas tran iflag1 find v(in1) at=tflag1
-meas tran hflag3 find v(x3.hold) at=tflag3
+meas tran hflag3 find v(hold3) at=tflag3
 meas tran iflag3 find v(in3) at=tflag3
 let flag150_ns = (tflag1 - 3u)*1e9
 let flag450_ns = (tflag3 - 3u)*1e9

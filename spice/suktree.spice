@@ -9,14 +9,14 @@
 xbias VDD VSS IREF VBP VBN VBL VMID bias
 
 * --------------------------------------------------------------- channels
-xslice0 VDD VSS IN0 VBP VBN VBL CLR0 CHG0 CHGB0 BL0 BLB0 SEL0 SELB0 L0 CMP0 slice
-xslice1 VDD VSS IN1 VBP VBN VBL CLR1 CHG1 CHGB1 BL1 BLB1 SEL1 SELB1 L0 CMP1 slice
-xslice2 VDD VSS IN2 VBP VBN VBL CLR2 CHG2 CHGB2 BL2 BLB2 SEL2 SELB2 L1 CMP2 slice
-xslice3 VDD VSS IN3 VBP VBN VBL CLR3 CHG3 CHGB3 BL3 BLB3 SEL3 SELB3 L1 CMP3 slice
-xslice4 VDD VSS IN4 VBP VBN VBL CLR4 CHG4 CHGB4 BL4 BLB4 SEL4 SELB4 L2 CMP4 slice
-xslice5 VDD VSS IN5 VBP VBN VBL CLR5 CHG5 CHGB5 BL5 BLB5 SEL5 SELB5 L2 CMP5 slice
-xslice6 VDD VSS IN6 VBP VBN VBL CLR6 CHG6 CHGB6 BL6 BLB6 SEL6 SELB6 L3 CMP6 slice
-xslice7 VDD VSS IN7 VBP VBN VBL CLR7 CHG7 CHGB7 BL7 BLB7 SEL7 SELB7 L3 CMP7 slice
+xslice0 VDD VSS IN0 VBP VBN VBL CLR0 CHG0 CHGB0 BL0 BLB0 SEL0 SELB0 L0 CMP0 HOLD0 HOLD0 slice
+xslice1 VDD VSS IN1 VBP VBN VBL CLR1 CHG1 CHGB1 BL1 BLB1 SEL1 SELB1 L0 CMP1 HOLD1 HOLD1 slice
+xslice2 VDD VSS IN2 VBP VBN VBL CLR2 CHG2 CHGB2 BL2 BLB2 SEL2 SELB2 L1 CMP2 HOLD2 HOLD2 slice
+xslice3 VDD VSS IN3 VBP VBN VBL CLR3 CHG3 CHGB3 BL3 BLB3 SEL3 SELB3 L1 CMP3 HOLD3 HOLD3 slice
+xslice4 VDD VSS IN4 VBP VBN VBL CLR4 CHG4 CHGB4 BL4 BLB4 SEL4 SELB4 L2 CMP4 HOLD4 HOLD4 slice
+xslice5 VDD VSS IN5 VBP VBN VBL CLR5 CHG5 CHGB5 BL5 BLB5 SEL5 SELB5 L2 CMP5 HOLD5 HOLD5 slice
+xslice6 VDD VSS IN6 VBP VBN VBL CLR6 CHG6 CHGB6 BL6 BLB6 SEL6 SELB6 L3 CMP6 HOLD6 HOLD6 slice
+xslice7 VDD VSS IN7 VBP VBN VBL CLR7 CHG7 CHGB7 BL7 BLB7 SEL7 SELB7 L3 CMP7 HOLD7 HOLD7 slice
 
 xctl0 VDD VSS CMP0 CLR0 GNT0 CONNECT FLAG0 CHG0 CHGB0 BL0 BLB0 SEL0 SELB0 chctl
 xctl1 VDD VSS CMP1 CLR1 GNT1 CONNECT FLAG1 CHG1 CHGB1 BL1 BLB1 SEL1 SELB1 chctl

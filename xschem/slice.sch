@@ -8,7 +8,8 @@ K {}
 V {}
 S {}
 E {}
-T {Peak detector loop. HOLD feeds back to INP} -200 -760 0 0 0.2 0.2 {}
+T {Peak detector loop. FB is the OTA's feedback input,
+strapped to HOLD one level up so that a bench can break the loop} -200 -760 0 0 0.2 0.2 {}
 T {Comparator, CMP high while IN is below HOLD by the threshold} -200 -320 0 0 0.2 0.2 {}
 T {Reset stack, minimum L for the highest threshold.
 Two in series keep the off leakage near 0.3 nA at ff
@@ -43,10 +44,12 @@ C {ipin.sym} -880 -320 0 0 {name=p12 lab=SEL}
 C {ipin.sym} -880 -280 0 0 {name=p13 lab=SELB}
 C {iopin.sym} -880 -240 0 0 {name=p14 lab=OUT}
 C {opin.sym} -880 -200 0 0 {name=p15 lab=CMP}
+C {iopin.sym} -880 -160 0 0 {name=p16 lab=HOLD}
+C {ipin.sym} -880 -120 0 0 {name=p17 lab=FB}
 C {xschem/pdota.sym} 0 -600 0 0 {name=xota}
 C {lab_pin.sym} -80 -650 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} -80 -630 0 0 {name=l2 lab=VSS}
-C {lab_pin.sym} -80 -610 0 0 {name=l3 lab=HOLD}
+C {lab_pin.sym} -80 -610 0 0 {name=l3 lab=FB}
 C {lab_pin.sym} -80 -590 0 0 {name=l4 lab=INA}
 C {lab_pin.sym} 80 -600 0 1 {name=l5 lab=GATE}
 C {lab_pin.sym} -80 -570 0 0 {name=l6 lab=VBP}

@@ -30,6 +30,8 @@ L 4 -80 100 -60 100 {}
 L 4 -80 120 -60 120 {}
 L 4 60 -20 80 -20 {}
 L 4 60 20 80 20 {}
+L 4 60 60 80 60 {}
+L 4 60 100 80 100 {}
 B 5 -82.5 -122.5 -77.5 -117.5 {name=VDD dir=inout}
 B 5 -82.5 -102.5 -77.5 -97.5 {name=VSS dir=inout}
 B 5 -82.5 -82.5 -77.5 -77.5 {name=IN dir=in}
@@ -45,6 +47,8 @@ B 5 -82.5 97.5 -77.5 102.5 {name=SEL dir=in}
 B 5 -82.5 117.5 -77.5 122.5 {name=SELB dir=in}
 B 5 77.5 -22.5 82.5 -17.5 {name=OUT dir=inout}
 B 5 77.5 17.5 82.5 22.5 {name=CMP dir=out}
+B 5 77.5 57.5 82.5 62.5 {name=HOLD dir=inout}
+B 5 77.5 97.5 82.5 102.5 {name=FB dir=in}
 T {VDD} -55 -126 0 0 0.15 0.15 {}
 T {VSS} -55 -106 0 0 0.15 0.15 {}
 T {IN} -55 -86 0 0 0.15 0.15 {}
@@ -60,5 +64,7 @@ T {SEL} -55 94 0 0 0.15 0.15 {}
 T {SELB} -55 114 0 0 0.15 0.15 {}
 T {OUT} 55 -26 0 1 0.15 0.15 {}
 T {CMP} 55 14 0 1 0.15 0.15 {}
+T {HOLD} 55 54 0 1 0.15 0.15 {}
+T {FB} 55 94 0 1 0.15 0.15 {}
 T {@symname} -30 -180 0 0 0.2 0.2 {}
 T {@name} -30 165 0 0 0.2 0.2 {}
