@@ -1,66 +1,80 @@
-pdac peak detector loop gain in tracking
+pdac peak detector loop gain of the slice in tracking
 * ------------------------------------------------------------------ pdac.sp
-* Peak detector loop gain at two tracking currents
+* Peak detector loop gain on the slice, four tracking currents
 * ---------------------------------------------------------------------------
 
-* ---------------------------------------------------------------- supplies
-vdd     vdd  0  {vdd}
-vss     vss  0  0
-
-* ---------------------------------------------------------------- bias
-* Ten diode-connected VBP units carry 10 uA, so each unit mirrors 1 uA.
-ibp     vbp  0  10u
-xbp     vbp  vbp  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=10
+* ---------------------------------------------------------------- supplies and bias
+vdd     vdd   0     {vdd}
+vss     vss   0     0
+iref    vdd   iref  10u
+xbias   vdd   vss   iref  vbp  vbn  vbl  vmid  bias
 
 * ---------------------------------------------------------------- input
-vin     src  0  0.3
-xrin    src  in  vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
+vin     src   0     0.3
+xrin    src   in    vss   rppd  w=1e-6  l=3.6e-6  m=1  b=0
 
-* ---------------------------------------------------------------- full tracking current
-* The inductor closes the loop at DC and opens it for AC, and the
-* capacitor injects the test signal at the OTA's feedback input.
-xota1   vdd  vss  fb1  in  gate1  vbp  pdota
-xhold1  vdd  vss  gate1  hold1  vdd  pdhold
-xcmp1   vdd  vss  hold1  in  vbp  vss  cmp1  cmpr
-lbrk1   hold1  fb1  1e6
-cbrk1   fb1  acs  1
-itrk1   hold1  0  6u
+* ---------------------------------------------------------------- controls
+* Tracking: CHG high, baseline switch and leaf switch open, no clear.
+vchg    chg   0     {vdd}
+vchgb   chgb  0     0
+vclr    clr   0     0
+vbl     bl    0     0
+vblb    blb   0     {vdd}
+vsel    sel   0     0
+vselb   selb  0     {vdd}
 
-* ---------------------------------------------------------------- one tenth of it
-xota2   vdd  vss  fb2  in  gate2  vbp  pdota
-xhold2  vdd  vss  gate2  hold2  vdd  pdhold
-xcmp2   vdd  vss  hold2  in  vbp  vss  cmp2  cmpr
-lbrk2   hold2  fb2  1e6
-cbrk2   fb2  acs  1
-itrk2   hold2  0  0.6u
+* ---------------------------------------------------------------- slices
+* The steepest CR-RC input (0.45 V, 1 us peaking) rises at 1.22 V/us, which
+* asks 6.1 uA of the 5 pF hold. Each slice sinks one share of it at HOLD, so
+* the common-source device runs at that tracking current. The loop is broken
+* between HOLD and FB: the inductor closes it at DC and the capacitor injects
+* the test signal.
+x1      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out1 cmp1 hold1 fb1 slice
+x2      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out2 cmp2 hold2 fb2 slice
+x3      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out3 cmp3 hold3 fb3 slice
+x4      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out4 cmp4 hold4 fb4 slice
+itrk1   hold1 0     6.1u
+itrk2   hold2 0     0.61u
+itrk3   hold3 0     0.203u
+itrk4   hold4 0     0.061u
+lbrk1   hold1 fb1   1e6
+lbrk2   hold2 fb2   1e6
+lbrk3   hold3 fb3   1e6
+lbrk4   hold4 fb4   1e6
+cbrk1   fb1   acs   1
+cbrk2   fb2   acs   1
+cbrk3   fb3   acs   1
+cbrk4   fb4   acs   1
+vac     acs   0     dc 0  ac 1
 
-vac     acs  0  dc 0  ac 1
+* Open leaf switches onto a tree node held at VMID
+xro1    vmid  out1  vss   rppd  w=1e-6  l=38.5e-6  m=1  b=0
+xro2    vmid  out2  vss   rppd  w=1e-6  l=38.5e-6  m=1  b=0
+xro3    vmid  out3  vss   rppd  w=1e-6  l=38.5e-6  m=1  b=0
+xro4    vmid  out4  vss   rppd  w=1e-6  l=38.5e-6  m=1  b=0
 
 .control
 set num_threads=1
-save hold1 fb1 hold2 fb2 in gate1 gate2
-op
-print v(in) v(hold1) v(hold2) v(gate1) v(gate2)
-ac dec 50 10k 10G
-
-* ---------------------------------------------------------------- loop gain
-let loop1 = -v(hold1)/v(fb1)
-let loop2 = -v(hold2)/v(fb2)
-let mag1  = db(loop1)
-let mag2  = db(loop2)
-let ph1   = 180/pi*cph(loop1)
-let ph2   = 180/pi*cph(loop2)
-meas ac fc1 when mag1=0 fall=1
-meas ac fc2 when mag2=0 fall=1
-meas ac phc1 find ph1 at=fc1
-meas ac phc2 find ph2 at=fc2
-let pm1 = 180 + phc1
-let pm2 = 180 + phc2
-let fc1_mhz = fc1/1e6
-let fc2_mhz = fc2/1e6
-echo "pm_deg = $&pm1"
-echo "pm_deg = $&pm2"
-echo "fc_full_mhz = $&fc1_mhz"
-echo "fc_tenth_mhz = $&fc2_mhz"
+save hold1 fb1 hold2 fb2 hold3 fb3 hold4 fb4
+foreach level 0.15 0.3 0.45
+  alter vin dc = $level
+  ac dec 50 1k 10G
+  compose tracking_ua values 6.1 0.61 0.203 0.061
+  let k = 1
+  repeat 4
+    let share_ua = tracking_ua[k-1]
+    let loop = -v(hold$&k)/v(fb$&k)
+    let mag = db(loop)
+    let phase = 180/pi*cph(loop)
+    meas ac crossing_hz when mag=0 fall=1
+    meas ac crossing_deg find phase at=crossing_hz
+    let pm_deg = 180 + crossing_deg
+    let fc_mhz = crossing_hz/1e6
+    echo "input $level V, tracking $&share_ua uA: crossing $&fc_mhz MHz"
+    echo "pm_deg = $&pm_deg"
+    let k = k + 1
+  end
+  destroy all
+end
 .endc
 .end
