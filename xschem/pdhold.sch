@@ -8,7 +8,7 @@ K {}
 V {}
 S {}
 E {}
-T {Four fingers of the replica in pdota.
+T {Twice the replica in pdota.
 L of 1 um halves the off leakage of 0.5 um
 at ff and 85 C, and 16 uA at full drive
 covers the 6 uA of the steepest input} 60 -320 0 0 0.2 0.2 {}

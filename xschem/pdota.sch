@@ -28,10 +28,11 @@ is about 1.5 uS at 2 uA and L 1 um, so an
 uncascoded mirror gave several mV of offset} 560 -160 0 0 0.2 0.2 {}
 T {Cascode bias, one VBP unit into two
 diodes at the cascode current density} -1060 160 0 0 0.2 0.2 {}
-T {Replica of the CS device, one finger
-of its four. The OTA gain is set by this
-diode, so the gate pole stays above the
-loop crossover down to 0.6 uA of tracking} 760 -560 0 0 0.2 0.2 {}
+T {Replica of the CS device, two fingers
+of its four. The loop crossover is twice the
+pair gm over C_hold, and this diode carries
+half the tracking current, so the gate pole
+stays above the crossover down to 60 nA} 760 -560 0 0 0.2 0.2 {}
 C {iopin.sym} -880 -640 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -880 -600 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -880 -560 0 0 {name=p3 lab=INP}
@@ -83,7 +84,7 @@ C {lab_pin.sym} 520 70 0 1 {name=l33 lab=N2}
 C {lab_pin.sym} 480 100 0 0 {name=l34 lab=DP}
 C {lab_pin.sym} 520 130 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 520 100 0 1 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MR l=1u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -400 0 0 {name=MR l=1u w=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 780 -400 0 0 {name=l38 lab=OUT}
 C {lab_pin.sym} 820 -370 0 1 {name=l39 lab=OUT}
