@@ -15,7 +15,6 @@ covers the 6 uA of the steepest input} 60 -320 0 0 0.2 0.2 {}
 T {Pull-up holds GATE at VDD while CHG is low.
 It must outrun the 4 uA that the OTA can sink} -340 -320 0 0 0.2 0.2 {}
 T {5 pF hold, 57.7 um square} 220 -60 0 0 0.2 0.2 {}
-T {HOLD routing across the slice} 420 -60 0 0 0.2 0.2 {}
 C {iopin.sym} -560 -400 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -560 -360 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -560 -320 0 0 {name=p3 lab=GATE}
@@ -34,6 +33,3 @@ C {lab_pin.sym} -180 -200 0 1 {name=l8 lab=VDD}
 C {sg13g2_pr/cap_cmim.sym} 200 -20 0 0 {name=CH model=cap_cmim w=57.7e-6 l=57.7e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -50 0 1 {name=l9 lab=HOLD}
 C {lab_pin.sym} 200 10 0 1 {name=l10 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 400 -20 0 0 {name=CW model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 400 -50 0 1 {name=l11 lab=HOLD}
-C {lab_pin.sym} 400 10 0 1 {name=l12 lab=VSS}

@@ -21,7 +21,6 @@ Off, it sees Vgs of -0.1 V} 640 80 0 0 0.2 0.2 {}
 T {Leaf switch. NMOS at L 0.5 um for its low threshold,
 about 7 kOhm at 0.45 V in at ss. PMOS at minimum size
 because it is off in the signal range at ss} 940 80 0 0 0.2 0.2 {}
-T {Wire loads} 1260 -330 0 0 0.2 0.2 {}
 T {VBN and BLB are contract ports that no device of this cut
 needs, since every bias is a VBP unit and the baseline switch
 is a lone NMOS at 0.1 V} -880 180 0 0 0.2 0.2 {}
@@ -95,12 +94,6 @@ C {lab_pin.sym} 1020 -30 0 1 {name=l37 lab=HOLD}
 C {lab_pin.sym} 980 0 0 0 {name=l38 lab=SELB}
 C {lab_pin.sym} 1020 30 0 1 {name=l39 lab=OUT}
 C {lab_pin.sym} 1020 0 0 1 {name=l40 lab=VDD}
-C {sg13g2_pr/cap_cpara.sym} 1300 -200 0 0 {name=CWI model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1300 -230 0 1 {name=l41 lab=IN}
-C {lab_pin.sym} 1300 -170 0 1 {name=l42 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1400 -200 0 0 {name=CWC model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1400 -230 0 1 {name=l43 lab=CMP}
-C {lab_pin.sym} 1400 -170 0 1 {name=l44 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 -800 0 0 {name=MSI l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 -830 0 1 {name=l45 lab=IN}
 C {lab_pin.sym} -420 -800 0 0 {name=l46 lab=CHG}
