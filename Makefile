@@ -10,10 +10,13 @@ BUILD    := build
 SCHEMS   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMS))
 CONFIG   := signoff/suktree.toml
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT  ?= $(PYTHON_EXE)
+LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl test pytest mutex signoff readout clean
+.PHONY: all netlists rtl layout test pytest mutex signoff readout clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 netlists: $(NETLISTS)
 
@@ -33,6 +36,18 @@ $(BUILD)/readseq.vvp: rtl/readseq.sv benches/readseq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s readseq_cosim $^
 
+# ------------------------------------------------------------------- layout
+# Magic returns 0 after a script error, so its log is searched. It leaves the
+# resistor marker layers out of the GDS, and gds_marks.py adds them.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/slice.tcl tools/gds_marks.py
+	@rm -rf $(@D) && mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null >$(@D)/magic.log 2>&1
+	@! grep -i 'error' $(@D)/magic.log || (rm -f $@; false)
+	@test -s $@ || (echo "$@: Magic wrote no GDS" >&2; false)
+	$(KLAYOUT) tools/gds_marks.py $@
+
 # ---------------------------------------------------------------------- tests
 test: all pytest mutex signoff
 
@@ -43,6 +58,7 @@ mutex: netlists
 	$(PYTHON) tools/mutex.py
 
 signoff: all
+	signoff run signoff/slice.toml
 	signoff run $(CONFIG)
 
 # The main job: one readout run at the typical corner, then its reads

@@ -1,0 +1,325 @@
+# ------------------------------------------------------------------ slice.tcl
+# Channel slice layout, drawn headless in Magic
+# ---------------------------------------------------------------------------
+
+set out   build/layout
+set width 60.0
+file mkdir $out
+cellname rename (UNNAMED) slice
+load slice
+snap internal
+drc off
+
+# --------------------------------------------------------------- primitives
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make
+}
+
+# One generated cell per parameter set, placed by its origin
+set made {}
+proc place {inst type x y params} {
+    global made
+    set key "$type $params"
+    if {![dict exists $made $key]} {
+        box values -200 -200 -200 -200
+        magic::gencell sg13g2::$type tmp {*}$params
+        dict set made $key [instance list celldef tmp]
+        select cell tmp
+        delete
+    }
+    getcell [dict get $made $key] child 0 0 parent [grid $x]um [grid $y]um
+    identify $inst
+    select clear
+}
+
+# ------------------------------------------------------------------ channels
+# Each channel holds a lower group of tracks for the strips of the row below
+# and an upper group for the gates of the row above, so that their M2 stubs
+# never meet.
+set pitch 0.42
+proc channel {name ybase lower upper} {
+    global track pitch
+    set y $ybase
+    foreach net $lower { dict set track $name:l:$net $y; set y [expr {$y + $pitch}] }
+    set y [expr {$y + 0.21}]
+    foreach net $upper { dict set track $name:u:$net $y; set y [expr {$y + $pitch}] }
+    return [expr {$y - $pitch}]
+}
+
+proc reach {key x} {
+    global extent
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] lo hi
+        dict set extent $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set extent $key [list $x $x]
+    }
+}
+
+proc stub {x y key} {
+    global track
+    set ty [dict get $track $key]
+    if {$ty > $y} { rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+    } else {        rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y }
+    via via2 $x $ty
+    reach $key $x
+}
+
+# Device with its strips wired up into channel above and gates down into
+# channel below; "-" leaves a strip or gate to the device itself
+proc device {inst type w l nf x y above below strips gates} {
+    set params [list w $w l $l nf $nf topc 0 botc 1]
+    set p [expr {$l + 0.38}]
+    set top [expr {$w / 2.0 - 0.05}]
+    set bottom [expr {-$w / 2.0 - 0.15}]
+
+    # Narrow devices: the kit generator puts the gate contact too close to
+    # the source and drain metal, so it is moved out
+    if {$w <= 0.5 && $l < 0.2} {
+        lappend params gate_to_polycont 0.35
+        lassign [dict get {0.15 {0.245 -0.345} 0.3 {0.205 -0.385} 0.5 {0.28 -0.485}} $w] top bottom
+        if {$w < 0.3} { set p 0.57 }
+    }
+    # Short fingers: adjacent gate contacts would touch, so they are joined
+    if {$l < 0.2 && $nf > 1} { lappend params conn_gates 1 }
+    place $inst sg13_lv_$type $x $y $params
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net eq "-"} continue
+        set sx [expr {$x + ($k - $nf / 2.0) * $p}]
+        if {$w < 0.5} {
+            rect metal1 [expr {$sx - 0.1}] [expr {$y + $top - 0.1}] [expr {$sx + 0.1}] [expr {$y + $top + 0.3}]
+        }
+        stub $sx [expr {$y + $top}] $above:l:$net
+        tie $above $net $sx
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set net [lindex $gates $k]
+        if {$net eq "-"} continue
+        stub [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] [expr {$y + $bottom}] $below:u:$net
+    }
+}
+
+proc tracks {} {
+    global track extent width
+    dict for {key y} $track {
+        if {![dict exists $extent $key]} continue
+        lassign [dict get $extent $key] lo hi
+        if {$hi - $lo < 0.5} { set lo [expr {($lo + $hi) / 2 - 0.25}]; set hi [expr {$lo + 0.5}] }
+        rect metal3 [expr {$lo - 0.15}] [expr {$y - 0.1}] [expr {$hi + 0.15}] [expr {$y + 0.1}]
+    }
+}
+
+# Vertical M4 joining every listed track of a net, optionally down to the
+# bottom edge as a pin
+proc riser {net x keys {pin 0}} {
+    global track
+    set ys {}
+    foreach key $keys {
+        lappend ys [dict get $track $key]
+        reach $key $x
+        via via3 $x [dict get $track $key]
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    if {$pin} {
+        set lo 0
+        pin $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
+    }
+    rect metal4 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    return $hi
+}
+
+# Tap strip along a channel, with M1 on its contacts; stubs of its own net
+# are tied to it where they cross
+proc tap {channel net type x1 x2 y} {
+    global taps
+    dict lappend taps $channel:$net [list $x1 $x2 $y]
+    rect ${type}subdiff $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+    rect ${type}subdiffcont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc tie {channel net x} {
+    global taps
+    if {![dict exists $taps $channel:$net]} return
+    foreach span [dict get $taps $channel:$net] {
+        lassign $span x1 x2 y
+        if {$x > $x1 + 0.2 && $x < $x2 - 0.2} { via via1 $x $y }
+    }
+}
+
+set taps   {}
+set track  {}
+set extent {}
+set rails  {Ch0:l:VSS Ch0:l:VBN Ch1:l:VBL Ch4:u:VBP Ch5:l:VDD}
+
+# ------------------------------------------------------------------ floorplan
+# Rows from the bottom: OTA loads and switches, OTA load outputs and cascodes,
+# comparator latch, OTA pair and PMOS, comparator pair and PMOS.
+set top [channel Ch0 1.0 {VSS VBN} {DN DP CLR BL SEL CHG CHGB}]
+set yN1 [expr {$top + 1.72}]
+set top [channel Ch1 [expr {$yN1 + 1.365}] {VSS DN DP HOLD BLR VBL OUT IN INA} {DN DP VCN NC}]
+set yN2 [expr {$top + 1.72}]
+set yPtap [expr {$yN2 + 2.0}]
+set top [channel Ch2 [expr {$yPtap + 0.5}] {VSS N1 N2 MIR GATE VCN NC} {A B CLR X XB}]
+set yN3 [expr {$top + 0.97}]
+set top [channel Ch3 [expr {$yN3 + 0.615}] {VSS A B X PD XB CMP} {FB INA VBP MIR GATE CHG SELB}]
+set yP1 [expr {$top + 2.72}]
+set yNtap1 [expr {$yP1 + 2.75}]
+set top [channel Ch4 [expr {$yNtap1 + 0.5}] {TAILO DN DP VDD VCN MIR GATE HOLD OUT} {HOLD IN VBP PD X XB}]
+set yP2 [expr {$top + 2.72}]
+set yNtap2 [expr {$yP2 + 2.75}]
+channel Ch5 [expr {$yNtap2 + 0.5}] {TAILC A B VDD X PD XB CMP} {}
+
+# ---------------------------------------------------------------- wells, taps
+# The lone substrate tie runs the width of the cell between the NMOS rows.
+tap Ch2 VSS p 0.3 57.5 $yPtap
+
+# OTA pair well on its common source, left; the rest of the PMOS share VDD
+rect nwell 0.55 [expr {$yP1 - 2.5}] 13.5 [expr {$yNtap1 + 0.5}]
+tap Ch4 TAILO n 1.0 13.0 $yNtap1
+rect nwell 0.55 [expr {$yP2 - 0.8}] 11.4 [expr {$yNtap2 + 0.5}]
+tap Ch5 TAILC n 1.0 10.9 $yNtap2
+rect nwell 15.35 [expr {$yP1 - 2.5}] 44.0 [expr {$yP2 + 2.5}]
+tap Ch4 VDD n 15.9 43.5 $yNtap1
+
+# ------------------------------------------------------------------ row N1
+# OTA diode loads, interleaved in common centroid: MN1 MN1 MN2 x4 MN1 MN1
+device xla nmos 2 4 8 19.0 $yN1 Ch1 Ch0 {VSS DN VSS DP VSS DP VSS DN VSS} {DN DN DP DP DP DP DN DN}
+# reset stack, baseline switch, leaf switch, OTA input switches
+device xrs nmos 1 0.13 2 39.0 $yN1 Ch1 Ch0 {HOLD - VSS} {CLR -}
+device xbl nmos 0.5 0.13 1 41.0 $yN1 Ch1 Ch0 {BLR VBL} {BL}
+device xsn nmos 1 0.5 1 43.0 $yN1 Ch1 Ch0 {HOLD OUT} {SEL}
+device xsi nmos 0.3 0.13 1 45.0 $yN1 Ch1 Ch0 {IN INA} {CHG}
+device xsh nmos 0.15 0.13 1 47.0 $yN1 Ch1 Ch0 {HOLD INA} {CHGB}
+
+# ------------------------------------------------------------------ row N2
+# mirror outputs MN1B MN2B in the same pattern, cascodes, cascode bias
+device xlb nmos 2 4 8 19.0 $yN2 Ch2 Ch1 {VSS N1 VSS N2 VSS N2 VSS N1 VSS} {DN DN DP DP DP DP DN DN}
+device xc1 nmos 2 1 2 39.5 $yN2 Ch2 Ch1 {MIR N1 MIR} {VCN VCN}
+device xc2 nmos 2 1 2 43.5 $yN2 Ch2 Ch1 {GATE N2 GATE} {VCN VCN}
+device xcd nmos 2 1 2 47.5 $yN2 Ch2 Ch1 {VCN NC VSS} {VCN NC}
+
+# ------------------------------------------------------------------ row P1
+# OTA pair in common centroid: M1 M1 M2 x4 M1 M1, INN on M1 and INP on M2
+device xpa pmos 4 1 8 7.5 $yP1 Ch4 Ch3 {TAILO DN TAILO DP TAILO DP TAILO DN TAILO} {INA INA FB FB FB FB INA INA}
+# bias diode MB and tail MT, mirror MP3 MP3B, replica, hold stage
+device xmt pmos 4 1 5 19.6 $yP1 Ch4 Ch3 {VCN VDD TAILO VDD TAILO VDD} {VBP VBP VBP VBP VBP}
+device xmp pmos 4 1 4 27.5 $yP1 Ch4 Ch3 {MIR VDD GATE VDD MIR} {MIR MIR MIR MIR}
+device xmr pmos 0.5 1 1 32.0 $yP1 Ch4 Ch3 {GATE VDD} {GATE}
+device xcs pmos 0.5 1 4 36.0 $yP1 Ch4 Ch3 {HOLD VDD HOLD VDD HOLD} {GATE GATE GATE GATE}
+device xpu pmos 2 0.13 1 40.0 $yP1 Ch4 Ch3 {GATE VDD} {CHG}
+device xsp pmos 0.15 0.13 1 42.0 $yP1 Ch4 Ch3 {OUT HOLD} {SELB}
+
+# ------------------------------------------------------------------ row N3
+# Comparator latch, mirrored about its middle: drains A on the left half
+# and B on the right, MXA and MXB on the odd positions from each end
+device xlt nmos 0.5 2 18 22.5 $yN3 Ch3 Ch2 \
+    {A VSS A VSS A VSS A VSS A VSS B VSS B VSS B VSS B VSS B} \
+    {B A B A B A B A B A B A B A B A B A}
+# output followers MO and MOB, clear switches, inverters
+device xmo nmos 0.5 2 2 47.5 $yN3 Ch3 Ch2 {X VSS PD} {A B}
+device xfx nmos 0.5 0.13 2 51.0 $yN3 Ch3 Ch2 {B VSS X} {CLR -}
+device xi1n nmos 0.3 0.13 1 53.0 $yN3 Ch3 Ch2 {XB VSS} {X}
+device xi2n nmos 0.5 0.13 1 55.0 $yN3 Ch3 Ch2 {CMP VSS} {XB}
+
+# ------------------------------------------------------------------ row P2
+# Comparator pair, interleaved in common centroid: M1 M1 M2 M2 M1 M1 M2 M2 M1 M1
+device xpb pmos 0.5 0.5 10 6.5 $yP2 Ch5 Ch4 \
+    {TAILC A TAILC B TAILC A TAILC B TAILC A TAILC} \
+    {HOLD HOLD IN IN HOLD HOLD IN IN HOLD HOLD}
+# tail, output stage with its diode, inverters
+device xct pmos 4 1 2 17.5 $yP2 Ch5 Ch4 {TAILC VDD TAILC} {VBP VBP}
+device xpo pmos 2 1 2 22.0 $yP2 Ch5 Ch4 {X VDD PD} {PD PD}
+device xi1p pmos 0.5 0.13 1 25.5 $yP2 Ch5 Ch4 {XB VDD} {X}
+device xi2p pmos 1 0.13 1 27.5 $yP2 Ch5 Ch4 {CMP VDD} {XB}
+
+# ---------------------------------------------------------- baseline resistor
+# rhigh, about 92 kOhm, along the right edge from BLR in Ch1 up to HOLD in Ch4
+set xRes 58.7
+set yRes [expr {[dict get $track Ch1:l:BLR] + 17.24}]
+place xrb rhigh $xRes $yRes {w 0.5 l 34 bar 0 guard 0}
+via via2 $xRes [dict get $track Ch1:l:BLR]
+rect metal2 [expr {$xRes - 0.1}] [expr {$yRes - 17.24 - 0.4}] [expr {$xRes + 0.1}] [expr {$yRes - 17.24 + 0.4}]
+reach Ch1:l:BLR $xRes
+stub $xRes [expr {$yRes + 17.24}] Ch4:l:HOLD
+
+# ------------------------------------------------------------ hold capacitor
+# 5 pF MIM over the whole cell, bottom plate on VSS. The top plate leaves
+# through a tab on TopMetal1 and TopVia1 onto a Metal5 island above the plate.
+# The generator's 30 um limit is lifted, since the kit's rules set none.
+place xch cap_cmim [expr {$width / 2}] 29.95 {w 57.7 l 57.7 wmax 60 lmax 60}
+
+set xHold 57.0
+set yIsland 60.4
+rect via5 [expr {$xHold - 0.31}] [expr {$yIsland - 0.31}] [expr {$xHold + 0.31}] [expr {$yIsland + 0.31}]
+via via4 $xHold $yIsland
+rect metal6 [expr {$xHold - 1.0}] 57.0 [expr {$xHold + 1.0}] 61.2
+
+# ------------------------------------------------------------------ risers
+set column 44.0
+proc next {} { global column; set x $column; set column [expr {$column + 0.44}]; return $x }
+
+set xVss [next]
+riser VSS $xVss {Ch0:l:VSS Ch1:l:VSS Ch2:l:VSS Ch3:l:VSS}
+via via4 $xVss [dict get $track Ch2:l:VSS]
+riser DN   [next] {Ch0:u:DN Ch1:l:DN Ch1:u:DN Ch4:l:DN}
+riser DP   [next] {Ch0:u:DP Ch1:l:DP Ch1:u:DP Ch4:l:DP}
+riser MIR  [next] {Ch2:l:MIR Ch3:u:MIR Ch4:l:MIR}
+riser GATE [next] {Ch2:l:GATE Ch3:u:GATE Ch4:l:GATE}
+riser VCN  [next] {Ch1:u:VCN Ch2:l:VCN Ch4:l:VCN}
+riser NC   [next] {Ch1:u:NC Ch2:l:NC}
+riser INA  [next] {Ch1:l:INA Ch3:u:INA}
+riser VBP  [next] {Ch3:u:VBP Ch4:u:VBP}
+riser VDD  [next] {Ch4:l:VDD Ch5:l:VDD}
+riser FB   [next] {Ch3:u:FB} 1
+riser OUT  [next] {Ch1:l:OUT Ch4:l:OUT} 1
+riser IN   [next] {Ch1:l:IN Ch4:u:IN} 1
+riser CLR  [next] {Ch0:u:CLR Ch2:u:CLR} 1
+riser CHG  [next] {Ch0:u:CHG Ch3:u:CHG} 1
+riser CHGB [next] {Ch0:u:CHGB} 1
+riser BL   [next] {Ch0:u:BL} 1
+riser SEL  [next] {Ch0:u:SEL} 1
+riser SELB [next] {Ch3:u:SELB} 1
+set x [next]
+rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 1.0
+pin BLB metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
+riser CMP  [next] {Ch3:l:CMP Ch5:l:CMP} 1
+riser A    [next] {Ch2:u:A Ch3:l:A Ch5:l:A}
+riser B    [next] {Ch2:u:B Ch3:l:B Ch5:l:B}
+riser X    [next] {Ch2:u:X Ch3:l:X Ch4:u:X Ch5:l:X}
+riser XB   [next] {Ch2:u:XB Ch3:l:XB Ch4:u:XB Ch5:l:XB}
+riser PD   [next] {Ch3:l:PD Ch4:u:PD Ch5:l:PD}
+riser HOLD $xHold {Ch1:l:HOLD Ch4:l:HOLD Ch4:u:HOLD} 1
+rect metal4 [expr {$xHold - 0.1}] 30 [expr {$xHold + 0.1}] [expr {$yIsland + 0.15}]
+
+# ------------------------------------------------------------------ tracks
+foreach key $rails {
+    reach $key 0.15
+    reach $key [expr {$width - 0.15}]
+}
+tracks
+foreach key $rails {
+    set net [lindex [split $key :] 2]
+    set y [dict get $track $key]
+    pin $net metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
+}
+
+# ------------------------------------------------------------------ output
+cd $out
+writeall force
+gds write slice.gds
+quit -noprompt
