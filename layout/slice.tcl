@@ -171,15 +171,15 @@ set rails  {Ch0:l:VSS Ch0:l:VBN Ch1:l:VBL Ch4:u:VBP Ch5:l:VDD}
 # comparator latch, OTA pair and PMOS, comparator pair and PMOS.
 set top [channel Ch0 1.0 {VSS VBN} {DN DP CLR BL SEL CHG CHGB}]
 set yN1 [expr {$top + 1.72}]
-set top [channel Ch1 [expr {$yN1 + 1.365}] {VSS DN DP HOLD BLR VBL OUT IN INA} {DN DP VCN NC}]
+set top [channel Ch1 [expr {$yN1 + 1.365}] {VSS DN DP HOLD BLR VBL IN INA} {DN DP VCN NC}]
 set yN2 [expr {$top + 1.72}]
 set yPtap [expr {$yN2 + 2.0}]
-set top [channel Ch2 [expr {$yPtap + 0.5}] {VSS N1 N2 MIR GATE VCN NC} {A B CLR X XB}]
-set yN3 [expr {$top + 0.97}]
-set top [channel Ch3 [expr {$yN3 + 0.615}] {VSS A B X PD XB CMP} {FB INA VBP MIR GATE CHG SELB}]
+set top [channel Ch2 [expr {$yPtap + 0.5}] {VSS N1 N2 MIR GATE VCN NC} {A B CLR X XB SEL}]
+set yN3 [expr {$top + 1.22}]
+set top [channel Ch3 [expr {$yN3 + 0.865}] {A B X PD XB CMP VSS HOLD OUT} {VBP FB INA MIR GATE CHG SELB}]
 set yP1 [expr {$top + 2.72}]
 set yNtap1 [expr {$yP1 + 2.75}]
-set top [channel Ch4 [expr {$yNtap1 + 0.5}] {TAILO DN DP VDD VCN MIR GATE HOLD OUT} {HOLD IN VBP PD X XB}]
+set top [channel Ch4 [expr {$yNtap1 + 0.5}] {TAILO DN DP MIR GATE VCN VDD HOLD OUT} {HOLD VBP IN PD X XB}]
 set yP2 [expr {$top + 2.72}]
 set yNtap2 [expr {$yP2 + 2.75}]
 channel Ch5 [expr {$yNtap2 + 0.5}] {TAILC A B VDD X PD XB CMP} {}
@@ -193,18 +193,17 @@ rect nwell 0.55 [expr {$yP1 - 2.5}] 13.5 [expr {$yNtap1 + 0.5}]
 tap Ch4 TAILO n 1.0 13.0 $yNtap1
 rect nwell 0.55 [expr {$yP2 - 0.8}] 11.4 [expr {$yNtap2 + 0.5}]
 tap Ch5 TAILC n 1.0 10.9 $yNtap2
-rect nwell 15.35 [expr {$yP1 - 2.5}] 44.0 [expr {$yP2 + 2.5}]
-tap Ch4 VDD n 15.9 43.5 $yNtap1
+rect nwell 15.35 [expr {$yP1 - 2.5}] 51.0 [expr {$yP2 + 2.5}]
+tap Ch4 VDD n 15.9 50.5 $yNtap1
 
 # ------------------------------------------------------------------ row N1
 # OTA diode loads, interleaved in common centroid: MN1 MN1 MN2 x4 MN1 MN1
 device xla nmos 2 4 8 19.0 $yN1 Ch1 Ch0 {VSS DN VSS DP VSS DP VSS DN VSS} {DN DN DP DP DP DP DN DN}
-# reset stack, baseline switch, leaf switch, OTA input switches
+# reset stack, baseline switch, OTA input switches
 device xrs nmos 1 0.13 2 39.0 $yN1 Ch1 Ch0 {HOLD - VSS} {CLR -}
 device xbl nmos 0.5 0.13 1 41.0 $yN1 Ch1 Ch0 {BLR VBL} {BL}
-device xsn nmos 1 0.5 1 43.0 $yN1 Ch1 Ch0 {HOLD OUT} {SEL}
-device xsi nmos 0.3 0.13 1 45.0 $yN1 Ch1 Ch0 {IN INA} {CHG}
-device xsh nmos 0.15 0.13 1 47.0 $yN1 Ch1 Ch0 {HOLD INA} {CHGB}
+device xsi nmos 0.3 0.13 1 43.5 $yN1 Ch1 Ch0 {IN INA} {CHG}
+device xsh nmos 0.15 0.13 1 46.0 $yN1 Ch1 Ch0 {HOLD INA} {CHGB}
 
 # ------------------------------------------------------------------ row N2
 # mirror outputs MN1B MN2B in the same pattern, cascodes, cascode bias
@@ -222,7 +221,7 @@ device xmp pmos 4 1 4 27.5 $yP1 Ch4 Ch3 {MIR VDD GATE VDD MIR} {MIR MIR MIR MIR}
 device xmr pmos 0.5 1 1 32.0 $yP1 Ch4 Ch3 {GATE VDD} {GATE}
 device xcs pmos 0.5 1 4 36.0 $yP1 Ch4 Ch3 {HOLD VDD HOLD VDD HOLD} {GATE GATE GATE GATE}
 device xpu pmos 2 0.13 1 40.0 $yP1 Ch4 Ch3 {GATE VDD} {CHG}
-device xsp pmos 0.15 0.13 1 42.0 $yP1 Ch4 Ch3 {OUT HOLD} {SELB}
+device xsp pmos 0.15 0.13 1 50.0 $yP1 Ch4 Ch3 {OUT HOLD} {SELB}
 
 # ------------------------------------------------------------------ row N3
 # Comparator latch, mirrored about its middle: drains A on the left half
@@ -231,10 +230,12 @@ device xlt nmos 0.5 2 18 22.5 $yN3 Ch3 Ch2 \
     {A VSS A VSS A VSS A VSS A VSS B VSS B VSS B VSS B VSS B} \
     {B A B A B A B A B A B A B A B A B A}
 # output followers MO and MOB, clear switches, inverters
-device xmo nmos 0.5 2 2 47.5 $yN3 Ch3 Ch2 {X VSS PD} {A B}
+device xmo nmos 0.5 2 2 47.2 $yN3 Ch3 Ch2 {X VSS PD} {A B}
 device xfx nmos 0.5 0.13 2 51.0 $yN3 Ch3 Ch2 {B VSS X} {CLR -}
-device xi1n nmos 0.3 0.13 1 53.0 $yN3 Ch3 Ch2 {XB VSS} {X}
-device xi2n nmos 0.5 0.13 1 55.0 $yN3 Ch3 Ch2 {CMP VSS} {XB}
+device xi1n nmos 0.3 0.13 1 52.6 $yN3 Ch3 Ch2 {XB VSS} {X}
+device xi2n nmos 0.5 0.13 1 54.0 $yN3 Ch3 Ch2 {CMP VSS} {XB}
+# leaf switch NMOS, next to the PMOS half and the OUT riser
+device xsn nmos 1 0.5 1 55.6 $yN3 Ch3 Ch2 {HOLD OUT} {SEL}
 
 # ------------------------------------------------------------------ row P2
 # Comparator pair, interleaved in common centroid: M1 M1 M2 M2 M1 M1 M2 M2 M1 M1
@@ -283,27 +284,32 @@ riser GATE [next] {Ch2:l:GATE Ch3:u:GATE Ch4:l:GATE}
 riser VCN  [next] {Ch1:u:VCN Ch2:l:VCN Ch4:l:VCN}
 riser NC   [next] {Ch1:u:NC Ch2:l:NC}
 riser INA  [next] {Ch1:l:INA Ch3:u:INA}
-riser VBP  [next] {Ch3:u:VBP Ch4:u:VBP}
-riser VDD  [next] {Ch4:l:VDD Ch5:l:VDD}
-riser FB   [next] {Ch3:u:FB} 1
-riser OUT  [next] {Ch1:l:OUT Ch4:l:OUT} 1
-riser IN   [next] {Ch1:l:IN Ch4:u:IN} 1
 riser CLR  [next] {Ch0:u:CLR Ch2:u:CLR} 1
 riser CHG  [next] {Ch0:u:CHG Ch3:u:CHG} 1
 riser CHGB [next] {Ch0:u:CHGB} 1
 riser BL   [next] {Ch0:u:BL} 1
-riser SEL  [next] {Ch0:u:SEL} 1
+riser SEL  [next] {Ch2:u:SEL} 1
 riser SELB [next] {Ch3:u:SELB} 1
 set x [next]
 rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 1.0
 pin BLB metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
-riser CMP  [next] {Ch3:l:CMP Ch5:l:CMP} 1
 riser A    [next] {Ch2:u:A Ch3:l:A Ch5:l:A}
 riser B    [next] {Ch2:u:B Ch3:l:B Ch5:l:B}
 riser X    [next] {Ch2:u:X Ch3:l:X Ch4:u:X Ch5:l:X}
 riser XB   [next] {Ch2:u:XB Ch3:l:XB Ch4:u:XB Ch5:l:XB}
 riser PD   [next] {Ch3:l:PD Ch4:u:PD Ch5:l:PD}
-riser HOLD $xHold {Ch1:l:HOLD Ch4:l:HOLD Ch4:u:HOLD} 1
+riser CMP  [next] {Ch3:l:CMP Ch5:l:CMP} 1
+
+# The input, the feedback pin and the leaf switch output keep quiet lines
+# beside them, because every femtofarad to IN couples into the held peak.
+riser IN   [next] {Ch1:l:IN Ch4:u:IN} 1
+riser VBP  [next] {Ch3:u:VBP Ch4:u:VBP}
+riser FB   [next] {Ch3:u:FB} 1
+riser VDD  [next] {Ch4:l:VDD Ch5:l:VDD}
+set x [next]
+riser OUT  $x {Ch3:l:OUT Ch4:l:OUT}
+pin OUT metal4 [expr {$x - 0.1}] [dict get $track Ch3:l:OUT] [expr {$x + 0.1}] [dict get $track Ch4:l:OUT]
+riser HOLD $xHold {Ch1:l:HOLD Ch3:l:HOLD Ch4:l:HOLD Ch4:u:HOLD} 1
 rect metal4 [expr {$xHold - 0.1}] 30 [expr {$xHold + 0.1}] [expr {$yIsland + 0.15}]
 
 # ------------------------------------------------------------------ tracks
