@@ -11,10 +11,10 @@ SCHEMS   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMS))
 CONFIG   := signoff/suktree.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-KLAYOUT  ?= $(PYTHON_EXE)
+KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl layout test pytest mutex signoff readout clean
+.PHONY: all netlists rtl layout rules test pytest mutex signoff readout clean
 
 all: netlists rtl layout
 
@@ -48,8 +48,13 @@ $(LAYOUT): layout/slice.tcl tools/gds_marks.py
 	@test -s $@ || (echo "$@: Magic wrote no GDS" >&2; false)
 	$(KLAYOUT) tools/gds_marks.py $@
 
+# Own measurements of LU.b and the wide-metal spacing on the drawn slice
+rules: $(LAYOUT)
+	$(KLAYOUT) tools/latchup.py $(LAYOUT)
+	$(KLAYOUT) tools/widespace.py $(LAYOUT)
+
 # ---------------------------------------------------------------------- tests
-test: all pytest mutex signoff
+test: all pytest rules mutex signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -46,14 +46,20 @@ proc place {inst type x y params} {
 # ------------------------------------------------------------------ channels
 # Each channel holds a lower group of tracks for the strips of the row below
 # and an upper group for the gates of the row above, so that their M2 stubs
-# never meet.
+# never meet. A "-" leaves a track empty between nets that must not couple.
 set pitch 0.42
 proc channel {name ybase lower upper} {
     global track pitch
     set y $ybase
-    foreach net $lower { dict set track $name:l:$net $y; set y [expr {$y + $pitch}] }
+    foreach net $lower {
+        if {$net ne "-"} { dict set track $name:l:$net $y }
+        set y [expr {$y + $pitch}]
+    }
     set y [expr {$y + 0.21}]
-    foreach net $upper { dict set track $name:u:$net $y; set y [expr {$y + $pitch}] }
+    foreach net $upper {
+        if {$net ne "-"} { dict set track $name:u:$net $y }
+        set y [expr {$y + $pitch}]
+    }
     return [expr {$y - $pitch}]
 }
 
@@ -169,20 +175,20 @@ set rails  {Ch0:l:VSS Ch0:l:VBN Ch1:l:VBL Ch4:u:VBP Ch5:l:VDD}
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: OTA loads and switches, OTA load outputs and cascodes,
 # comparator latch, OTA pair and PMOS, comparator pair and PMOS.
-set top [channel Ch0 1.0 {VSS VBN} {DN DP CLR BL SEL CHG CHGB}]
+set top [channel Ch0 1.0 {VSS VBN} {DN - DP CLR BL CHG CHGB}]
 set yN1 [expr {$top + 1.72}]
-set top [channel Ch1 [expr {$yN1 + 1.365}] {VSS DN DP HOLD BLR VBL IN INA} {DN DP VCN NC}]
+set top [channel Ch1 [expr {$yN1 + 1.365}] {VSS DN - DP HOLD BLR VBL IN INA} {DN - DP VCN NC}]
 set yN2 [expr {$top + 1.72}]
 set yPtap [expr {$yN2 + 2.0}]
-set top [channel Ch2 [expr {$yPtap + 0.5}] {VSS N1 N2 MIR GATE VCN NC} {A B CLR X XB SEL}]
+set top [channel Ch2 [expr {$yPtap + 0.5}] {VSS N1 - N2 MIR VCN GATE NC} {A CLR B SEL X - XB}]
 set yN3 [expr {$top + 1.22}]
-set top [channel Ch3 [expr {$yN3 + 0.865}] {A B X PD XB CMP VSS HOLD OUT} {VBP FB INA MIR GATE CHG SELB}]
+set top [channel Ch3 [expr {$yN3 + 0.865}] {A VSS B X - XB PD CMP - HOLD OUT} {VBP FB INA MIR - GATE CHG SELB}]
 set yP1 [expr {$top + 2.72}]
 set yNtap1 [expr {$yP1 + 2.75}]
-set top [channel Ch4 [expr {$yNtap1 + 0.5}] {TAILO DN DP MIR GATE VCN VDD HOLD OUT} {HOLD VBP IN PD X XB}]
+set top [channel Ch4 [expr {$yNtap1 + 0.5}] {TAILO DN - DP MIR VCN GATE VDD HOLD OUT} {HOLD VBP IN PD X - XB}]
 set yP2 [expr {$top + 2.72}]
 set yNtap2 [expr {$yP2 + 2.75}]
-channel Ch5 [expr {$yNtap2 + 0.5}] {TAILC A B VDD X PD XB CMP} {}
+channel Ch5 [expr {$yNtap2 + 0.5}] {TAILC A VDD B X - XB PD CMP} {}
 
 # ---------------------------------------------------------------- wells, taps
 # The lone substrate tie runs the width of the cell between the NMOS rows.
@@ -244,9 +250,9 @@ device xpb pmos 0.5 0.5 10 6.5 $yP2 Ch5 Ch4 \
     {HOLD HOLD IN IN HOLD HOLD IN IN HOLD HOLD}
 # tail, output stage with its diode, inverters
 device xct pmos 4 1 2 17.5 $yP2 Ch5 Ch4 {TAILC VDD TAILC} {VBP VBP}
-device xpo pmos 2 1 2 22.0 $yP2 Ch5 Ch4 {X VDD PD} {PD PD}
-device xi1p pmos 0.5 0.13 1 25.5 $yP2 Ch5 Ch4 {XB VDD} {X}
-device xi2p pmos 1 0.13 1 27.5 $yP2 Ch5 Ch4 {CMP VDD} {XB}
+device xpo pmos 2 1 2 45.0 $yP2 Ch5 Ch4 {X VDD PD} {PD PD}
+device xi1p pmos 0.5 0.13 1 48.0 $yP2 Ch5 Ch4 {XB VDD} {X}
+device xi2p pmos 1 0.13 1 49.6 $yP2 Ch5 Ch4 {CMP VDD} {XB}
 
 # ---------------------------------------------------------- baseline resistor
 # rhigh, about 92 kOhm, along the right edge from BLR in Ch1 up to HOLD in Ch4
@@ -271,44 +277,37 @@ via via4 $xHold $yIsland
 rect metal6 [expr {$xHold - 1.0}] 57.0 [expr {$xHold + 1.0}] 61.2
 
 # ------------------------------------------------------------------ risers
-set column 44.0
-proc next {} { global column; set x $column; set column [expr {$column + 0.44}]; return $x }
-
-set xVss [next]
-riser VSS $xVss {Ch0:l:VSS Ch1:l:VSS Ch2:l:VSS Ch3:l:VSS}
-via via4 $xVss [dict get $track Ch2:l:VSS]
-riser DN   [next] {Ch0:u:DN Ch1:l:DN Ch1:u:DN Ch4:l:DN}
-riser DP   [next] {Ch0:u:DP Ch1:l:DP Ch1:u:DP Ch4:l:DP}
-riser MIR  [next] {Ch2:l:MIR Ch3:u:MIR Ch4:l:MIR}
-riser GATE [next] {Ch2:l:GATE Ch3:u:GATE Ch4:l:GATE}
-riser VCN  [next] {Ch1:u:VCN Ch2:l:VCN Ch4:l:VCN}
-riser NC   [next] {Ch1:u:NC Ch2:l:NC}
-riser INA  [next] {Ch1:l:INA Ch3:u:INA}
-riser CLR  [next] {Ch0:u:CLR Ch2:u:CLR} 1
-riser CHG  [next] {Ch0:u:CHG Ch3:u:CHG} 1
-riser CHGB [next] {Ch0:u:CHGB} 1
-riser BL   [next] {Ch0:u:BL} 1
-riser SEL  [next] {Ch2:u:SEL} 1
-riser SELB [next] {Ch3:u:SELB} 1
-set x [next]
-rect metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 1.0
-pin BLB metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
-riser A    [next] {Ch2:u:A Ch3:l:A Ch5:l:A}
-riser B    [next] {Ch2:u:B Ch3:l:B Ch5:l:B}
-riser X    [next] {Ch2:u:X Ch3:l:X Ch4:u:X Ch5:l:X}
-riser XB   [next] {Ch2:u:XB Ch3:l:XB Ch4:u:XB Ch5:l:XB}
-riser PD   [next] {Ch3:l:PD Ch4:u:PD Ch5:l:PD}
-riser CMP  [next] {Ch3:l:CMP Ch5:l:CMP} 1
-
-# The input, the feedback pin and the leaf switch output keep quiet lines
-# beside them, because every femtofarad to IN couples into the held peak.
-riser IN   [next] {Ch1:l:IN Ch4:u:IN} 1
-riser VBP  [next] {Ch3:u:VBP Ch4:u:VBP}
-riser FB   [next] {Ch3:u:FB} 1
-riser VDD  [next] {Ch4:l:VDD Ch5:l:VDD}
-set x [next]
-riser OUT  $x {Ch3:l:OUT Ch4:l:OUT}
-pin OUT metal4 [expr {$x - 0.1}] [dict get $track Ch3:l:OUT] [expr {$x + 0.1}] [dict get $track Ch4:l:OUT]
+# Each riser stands beside the devices it joins. Nets that must not couple
+# (the latch sides, the OTA sides, its mirror and output) stand apart.
+riser VSS  0.9  {Ch0:l:VSS Ch1:l:VSS Ch2:l:VSS Ch3:l:VSS}
+via via4 0.9 [dict get $track Ch2:l:VSS]
+riser FB   11.0 {Ch3:u:FB} 1
+riser A    11.8 {Ch2:u:A Ch3:l:A Ch5:l:A}
+riser IN   17.4 {Ch1:l:IN Ch4:u:IN} 1
+riser DN   13.6 {Ch0:u:DN Ch1:l:DN Ch1:u:DN Ch4:l:DN}
+riser DP   14.6 {Ch0:u:DP Ch1:l:DP Ch1:u:DP Ch4:l:DP}
+riser B    16.0 {Ch2:u:B Ch3:l:B Ch5:l:B}
+riser VBP  20.0 {Ch3:u:VBP Ch4:u:VBP}
+riser VDD  24.0 {Ch4:l:VDD Ch5:l:VDD}
+riser MIR  35.0 {Ch2:l:MIR Ch3:u:MIR Ch4:l:MIR}
+riser VCN  37.0 {Ch1:u:VCN Ch2:l:VCN Ch4:l:VCN}
+riser GATE 39.0 {Ch2:l:GATE Ch3:u:GATE Ch4:l:GATE}
+riser CLR  40.0 {Ch0:u:CLR Ch2:u:CLR} 1
+riser CHG  40.6 {Ch0:u:CHG Ch3:u:CHG} 1
+riser INA  41.2 {Ch1:l:INA Ch3:u:INA}
+riser CHGB 41.8 {Ch0:u:CHGB} 1
+riser BL   42.4 {Ch0:u:BL} 1
+riser SEL  43.0 {Ch2:u:SEL} 1
+riser SELB 43.6 {Ch3:u:SELB} 1
+rect metal4 44.1 0 44.3 1.0
+pin BLB metal4 44.1 0 44.3 0.4
+riser NC   44.8 {Ch1:u:NC Ch2:l:NC}
+riser X    50.6 {Ch2:u:X Ch3:l:X Ch4:u:X Ch5:l:X}
+riser XB   51.4 {Ch2:u:XB Ch3:l:XB Ch4:u:XB Ch5:l:XB}
+riser PD   52.2 {Ch3:l:PD Ch4:u:PD Ch5:l:PD}
+riser CMP  53.0 {Ch3:l:CMP Ch5:l:CMP} 1
+riser OUT  55.0 {Ch3:l:OUT Ch4:l:OUT}
+pin OUT metal4 54.9 [dict get $track Ch3:l:OUT] 55.1 [dict get $track Ch4:l:OUT]
 riser HOLD $xHold {Ch1:l:HOLD Ch3:l:HOLD Ch4:l:HOLD Ch4:u:HOLD} 1
 rect metal4 [expr {$xHold - 0.1}] 30 [expr {$xHold + 0.1}] [expr {$yIsland + 0.15}]
 
