@@ -64,7 +64,8 @@ def violations(path, reach_um=20.0):
     covered = ties.minkowski_sum(disk(radius)) if not ties.is_empty() else db.Region()
     far = nplus - covered
     found = [poly for poly in nplus.each() if not (db.Region(poly) & far).is_empty()]
-    return [poly.bbox().center() * layout.dbu for poly in found]
+    centres = [poly.bbox().center() for poly in found]
+    return [db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu) for centre in centres]
 
 
 def main(argv=None):

@@ -45,7 +45,8 @@ def check(layout, top, rule):
     pairs = metal.separation_check(
         wide, round(space / layout.dbu), False, db.Region.Euclidian, None,
         round(run / layout.dbu) + 1, None)
-    return [pair.bbox().center() * layout.dbu for pair in pairs.each()]
+    centres = [pair.bbox().center() for pair in pairs.each()]
+    return [db.DPoint(centre.x * layout.dbu, centre.y * layout.dbu) for centre in centres]
 
 
 def main(argv=None):
