@@ -14,7 +14,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl layout rules test pytest mutex signoff readout clean
+.PHONY: all netlists rtl layout rules picture test pytest mutex signoff readout clean
 
 all: netlists rtl layout
 
@@ -47,6 +47,10 @@ $(LAYOUT): layout/slice.tcl tools/gds_marks.py
 	@! grep -i 'error' $(@D)/magic.log || (rm -f $@; false)
 	@test -s $@ || (echo "$@: Magic wrote no GDS" >&2; false)
 	$(KLAYOUT) tools/gds_marks.py $@
+
+# Picture of the drawn slice for the documents, committed with its generator
+picture: $(LAYOUT)
+	$(KLAYOUT) tools/layout_png.py $(LAYOUT) doc/slice-layout.png
 
 # Own measurements of LU.b and the wide-metal spacing on the drawn slice
 rules: $(LAYOUT)

@@ -85,5 +85,6 @@ foreach amplitude 0.15 0.3 0.45
   echo "peak $amplitude V: signed error $&signed mV, FLAG $&lead ns before PRE falls"
   echo "error_mv = $&error"
 end
+rusage time
 .endc
 .end
