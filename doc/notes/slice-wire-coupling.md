@@ -6,4 +6,4 @@ The first routing of the slice ran the nets of each differential pair on neighbo
 
 ## 2 Fix
 
-Each riser stands beside the devices that it joins, an empty track or a quiet line separates the two sides of each pair, and the leaf switch NMOS sits next to its PMOS half and the OUT riser. The extracted slice now has 5.3 fF between A and B, 5.8 fF between DN and DP, 1.3 fF between GATE and the mirror node, 1.4 fF from IN to HOLD and 6.6 fF of wiring on OUT.
+Each riser stands beside the devices that it joins, an empty track or a quiet line separates the two sides of each pair, and the leaf switch NMOS sits next to its PMOS half and the OUT riser. With the comparator drawn as it now stands (latch in two rows, threshold resistor on top), the extracted slice has 8.9 fF between A and B, 6.1 fF between DN and DP, 1.3 fF between GATE and the mirror node, 0.4 fF from IN to HOLD and 7.5 fF of wiring on OUT.
