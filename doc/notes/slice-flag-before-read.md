@@ -6,4 +6,4 @@ The first slicepk deck took the read schedule of slicemc, where PRE falls at 2.6
 
 ## 2 Status
 
-A sequencer never reads a channel before its flag, so slicepk lets PRE fall at 3.0 us and prints how long before that FLAG rose. With the comparator that sets its threshold with RT, the drawn slice flags a 0.15 V peak at 2.654, 2.688 and 2.594 us at tt, ss and ff, which is 346, 312 and 406 ns before PRE falls in slicepk. slicemc still lets PRE fall at 2.6 us for its 0.15 V channel, so with the extracted slice its grant comes after CONNECT at tt and ss, and at ss only about 12 ns before the sample. That schedule stays open.
+A sequencer never reads a channel before its flag, so slicepk lets PRE fall at 3.0 us and prints how long before that FLAG rose. With the comparator that sets its threshold with RT, the drawn slice flags a 0.15 V peak at 2.654, 2.688 and 2.594 us at tt, ss and ff, which is 346, 312 and 406 ns before PRE falls in slicepk. slicemc drives its grants from the bench and connects its 0.15 V channel at 2.62 us, so with the extracted slice that channel is read while it still tracks. Its nominal runs with the extracted slice read that channel within 3.13 mV at tt and ss, but the case is not one that the sequencer makes, and it stays open.
