@@ -231,9 +231,9 @@ device xpa pmos 4 1 8 7.5 $yP1 Ch5 Ch4 {TAILO DN TAILO DP TAILO DP TAILO DN TAIL
 # bias diode MB and tail MT, mirror MP3 MP3B, replica, hold stage
 device xmt pmos 4 1 5 19.6 $yP1 Ch5 Ch4 {VCN VDD TAILO VDD TAILO VDD} {VBP VBP VBP VBP VBP}
 device xmp pmos 4 1 4 27.5 $yP1 Ch5 Ch4 {MIR VDD GATE VDD MIR} {MIR MIR MIR MIR}
-device xmr pmos 0.5 1 1 32.0 $yP1 Ch5 Ch4 {GATE VDD} {GATE}
-device xcs pmos 0.5 1 4 36.0 $yP1 Ch5 Ch4 {HOLD VDD HOLD VDD HOLD} {GATE GATE GATE GATE}
-device xpu pmos 2 0.13 1 40.0 $yP1 Ch5 Ch4 {GATE VDD} {CHG}
+device xmr pmos 0.5 1 2 32.5 $yP1 Ch5 Ch4 {GATE VDD GATE} {GATE GATE}
+device xcs pmos 0.5 1 4 37.2 $yP1 Ch5 Ch4 {HOLD VDD HOLD VDD HOLD} {GATE GATE GATE GATE}
+device xpu pmos 2 0.13 1 41.4 $yP1 Ch5 Ch4 {GATE VDD} {CHG}
 device xsp pmos 0.15 0.13 1 50.0 $yP1 Ch5 Ch4 {OUT HOLD} {SELB}
 
 # ------------------------------------------------------------ rows N3, N4
