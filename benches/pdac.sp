@@ -28,7 +28,9 @@ vselb   selb  0     {vdd}
 * asks 6.1 uA of the 5 pF hold. Each slice sinks one share of it at HOLD, so
 * the common-source device runs at that tracking current. The loop is broken
 * between HOLD and FB: the inductor closes it at DC and the capacitor injects
-* the test signal.
+* the test signal. 1 kH and 1 uF keep the matrix well conditioned with the
+* extracted slice, where 1 MH and 1 F gave a loop gain scattered by noise
+* above 1 MHz. They separate the loop by a factor of 1e4 or more from 10 kHz.
 x1      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out1 cmp1 hold1 fb1 slice
 x2      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out2 cmp2 hold2 fb2 slice
 x3      vdd vss in vbp vbn vbl clr chg chgb bl blb sel selb out3 cmp3 hold3 fb3 slice
@@ -37,14 +39,14 @@ itrk1   hold1 0     6.1u
 itrk2   hold2 0     0.61u
 itrk3   hold3 0     0.203u
 itrk4   hold4 0     0.061u
-lbrk1   hold1 fb1   1e6
-lbrk2   hold2 fb2   1e6
-lbrk3   hold3 fb3   1e6
-lbrk4   hold4 fb4   1e6
-cbrk1   fb1   acs   1
-cbrk2   fb2   acs   1
-cbrk3   fb3   acs   1
-cbrk4   fb4   acs   1
+lbrk1   hold1 fb1   1e3
+lbrk2   hold2 fb2   1e3
+lbrk3   hold3 fb3   1e3
+lbrk4   hold4 fb4   1e3
+cbrk1   fb1   acs   1e-6
+cbrk2   fb2   acs   1e-6
+cbrk3   fb3   acs   1e-6
+cbrk4   fb4   acs   1e-6
 vac     acs   0     dc 0  ac 1
 
 * Open leaf switches onto a tree node held at VMID
@@ -58,7 +60,7 @@ set num_threads=1
 save hold1 fb1 hold2 fb2 hold3 fb3 hold4 fb4
 foreach level 0.15 0.3 0.45
   alter vin dc = $level
-  ac dec 50 1k 10G
+  ac dec 50 10k 1G
   compose tracking_ua values 6.1 0.61 0.203 0.061
   let k = 1
   repeat 4
