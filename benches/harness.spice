@@ -3,12 +3,20 @@
 * ---------------------------------------------------------------------------------
 
 .subckt harness VDDD VSS VALID ADDR2 ADDR1 ADDR0 SETTLE2 SETTLE1 SETTLE0
-+ CONNECT PRE SAMPLE RST CLR0 CLR1 CLR2 CLR3 CLR4 CLR5 CLR6 CLR7
++ CONNECT PRE SAMPLE RST CLR0 CLR1 CLR2 CLR3 CLR4 CLR5 CLR6 CLR7 rearm=1
 
 * ------------------------------------------------------ clock and reset
-* 50 MHz with 200 ps edges; reset held for the first 180 ns
-vclk  clk   VSS pulse 0 {vdd} 10n 0.2n 0.2n 9.8n 20n
-vrstn rstn  VSS pwl 0 0 180n 0 180.5n {vdd}
+* 50 MHz, first rising edge at 10.11 ns. Reset is held for the first 180 ns,
+* and again for 180 ns from rearm where a bench reruns a case from reset.
+* The clock is digital from d_osc, because a pulse source through a bridge
+* puts four breakpoints in every cycle. Its delays of 110 ps place its
+* edges where the 200 ps pulse and its bridge placed them.
+vclkctl clkctl VSS 0
+aclk    clkctl dclk clock
+.model clock d_osc cntl_array=[0 1] freq_array=[50e6 50e6] duty_cycle=0.5
++ init_phase=0 rise_delay=110p fall_delay=110p
+vrstn rstn  VSS pwl 0 0 180n 0 180.5n {vdd} {rearm} {vdd} {rearm + 0.5n} 0
++ {rearm + 180.5n} 0 {rearm + 181n} {vdd}
 
 * d_cosim gives its outputs only after the first event, and the supplies
 * ramp for 100 ns. This power-on pulse holds CLR, PRE and RST high through
@@ -22,8 +30,8 @@ xba2    addr2_b ADDR2 VDDD VSS sg13g2_buf_1
 xba1    addr1_b ADDR1 VDDD VSS sg13g2_buf_1
 xba0    addr0_b ADDR0 VDDD VSS sg13g2_buf_1
 
-abits [clk rstn valid_b addr2_b addr1_b addr0_b SETTLE2 SETTLE1 SETTLE0]
-+ [dclk drstn dvalid da2 da1 da0 ds2 ds1 ds0] tobits
+abits [rstn valid_b addr2_b addr1_b addr0_b SETTLE2 SETTLE1 SETTLE0]
++ [drstn dvalid da2 da1 da0 ds2 ds1 ds0] tobits
 .model tobits adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p
 
 * -------------------------------------------------------------- sequencer

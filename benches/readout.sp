@@ -19,14 +19,16 @@ bsrc7 src7 0 v = 0.25*((time-7.3u)/1u)*exp(1-(time-7.3u)/1u)*(time>7.3u)
 xseq vddd 0 valid addr2 addr1 addr0 0 vddd vddd
 + connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
 
-.option method=gear reltol=1e-4 chgtol=1e-16
-.tran 0.5n 11.6u 0 5n
+.option method=gear reltol=1e-4
+.tran 0.5n 11.6u 0 1n
 
 .control
 set num_threads=1
 save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample)
 + v(addr0) v(addr1) v(addr2) v(valid) v(vdd) i(vdd)
++ v(xdut.gnt0) v(xdut.gnt1) v(xdut.gnt2) v(xdut.gnt3) v(xdut.gnt4) v(xdut.gnt5) v(xdut.gnt6) v(xdut.gnt7)
 run
+rusage all
 
 * supply power after reset
 let supply_power = -v(vdd)*i(vdd)
@@ -34,9 +36,19 @@ meas tran power_w avg supply_power from=0.5u to=11.6u
 let power_uw = power_w*1e6
 print power_uw
 
-linearize v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid)
+* leaf grants under plain names
+let gnt0 = v(xdut.gnt0)
+let gnt1 = v(xdut.gnt1)
+let gnt2 = v(xdut.gnt2)
+let gnt3 = v(xdut.gnt3)
+let gnt4 = v(xdut.gnt4)
+let gnt5 = v(xdut.gnt5)
+let gnt6 = v(xdut.gnt6)
+let gnt7 = v(xdut.gnt7)
+
+linearize v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
 set wr_singlescale
 set wr_vecnames
-wrdata readout.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid)
+wrdata readout.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
 .endc
 .end
