@@ -1,47 +1,0 @@
-* suktree, eight small peaks read late
-
-.include benches/fixture.spice
-
-* ----------------------------------------------------------------- events
-* Eight equal 0.15 V pulses. The last read comes about 3 us after its peak,
-* on a tail of about 27 mV. A transient has no noise, so the starts are
-* staggered by fixed offsets of a few picoseconds to break the ties.
-bsrc0 src0 0 v = 0.15*((time-800000.0p)/1u)*exp(1-(time-800000.0p)/1u)*(time>800000.0p)
-bsrc1 src1 0 v = 0.15*((time-800003.1p)/1u)*exp(1-(time-800003.1p)/1u)*(time>800003.1p)
-bsrc2 src2 0 v = 0.15*((time-800007.3p)/1u)*exp(1-(time-800007.3p)/1u)*(time>800007.3p)
-bsrc3 src3 0 v = 0.15*((time-800001.7p)/1u)*exp(1-(time-800001.7p)/1u)*(time>800001.7p)
-bsrc4 src4 0 v = 0.15*((time-800009.2p)/1u)*exp(1-(time-800009.2p)/1u)*(time>800009.2p)
-bsrc5 src5 0 v = 0.15*((time-800005.4p)/1u)*exp(1-(time-800005.4p)/1u)*(time>800005.4p)
-bsrc6 src6 0 v = 0.15*((time-800002.6p)/1u)*exp(1-(time-800002.6p)/1u)*(time>800002.6p)
-bsrc7 src7 0 v = 0.15*((time-800008.1p)/1u)*exp(1-(time-800008.1p)/1u)*(time>800008.1p)
-
-* SETTLE = 7
-xseq vddd 0 valid addr2 addr1 addr0 vddd vddd vddd
-+ connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
-
-.option method=gear reltol=1e-4 chgtol=1e-16
-.tran 0.5n 6.8u 0 5n
-
-.control
-set num_threads=1
-save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample)
-+ v(addr0) v(addr1) v(addr2) v(valid)
-+ v(xdut.gnt0) v(xdut.gnt1) v(xdut.gnt2) v(xdut.gnt3) v(xdut.gnt4) v(xdut.gnt5) v(xdut.gnt6) v(xdut.gnt7)
-run
-
-* leaf grants under plain names
-let gnt0 = v(xdut.gnt0)
-let gnt1 = v(xdut.gnt1)
-let gnt2 = v(xdut.gnt2)
-let gnt3 = v(xdut.gnt3)
-let gnt4 = v(xdut.gnt4)
-let gnt5 = v(xdut.gnt5)
-let gnt6 = v(xdut.gnt6)
-let gnt7 = v(xdut.gnt7)
-
-linearize v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
-set wr_singlescale
-set wr_vecnames
-wrdata latereads.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
-.endc
-.end
