@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------- make_cases.py
-# Writes the wrdata tables that tests/test_reads.py reads
+# Writes the tables and decks that tests/test_reads.py reads
 # ---------------------------------------------------------------------------
 """Each table is generated: rerun this script after changing it."""
 
@@ -24,9 +24,10 @@ def pulse(time, start, width):
     return np.where((time >= start) & (time < start + width), SUPPLY, 0.0)
 
 
-def table(reads, events, grants=()):
-    """reads: (sample fall time, channel, vout); events: (start, channel, peak)."""
-    time = np.arange(0, END, STEP)
+def table(reads, events, grants=None, end=END):
+    """reads: (sample fall time, channel, vout); events: (start, channel, peak);
+    grants: (start, stop, channel), by default the read's channel through its read."""
+    time = np.arange(0, end + STEP / 2, STEP)
     columns = {f"in{channel}": np.zeros_like(time) for channel in range(8)}
     for start, channel, peak in events:
         columns[f"in{channel}"] += crrc(time, start, peak)
@@ -48,9 +49,23 @@ def table(reads, events, grants=()):
     columns |= {"vout": vout, "sample": sample, **bits, "valid": valid}
     for channel in range(8):
         columns[f"gnt{channel}"] = np.zeros_like(time)
+    if grants is None:
+        grants = [(when - 200e-9, when + 40e-9, channel) for when, channel, _ in reads]
     for start, stop, channel in grants:
         columns[f"gnt{channel}"] = np.where((time >= start) & (time < stop), SUPPLY, columns[f"gnt{channel}"])
     return time, columns
+
+
+def deck(name, events, stop):
+    """A deck's source lines and .tran, as the benches write them."""
+    lines = [f"* {name}, events of a generated table", ""]
+    for channel in range(8):
+        terms = [f"{peak:.2f}*((time-{start * 1e9:.1f}n)/1u)*exp(1-(time-{start * 1e9:.1f}n)/1u)*(time>{start * 1e9:.1f}n)"
+                 for start, event_channel, peak in events if event_channel == channel]
+        if terms:
+            lines.append(f"bsrc{channel} src{channel} 0 v = " + "\n+ + ".join(terms))
+    lines += ["", f".tran 0.5n {stop * 1e6:.2f}u 0 1n", ".end", ""]
+    (HERE / name).write_text("\n".join(lines))
 
 
 def write(name, time, columns):
@@ -64,6 +79,7 @@ def write(name, time, columns):
 
 def main():
     events = [(0.5e-6, 3, 0.45), (1.5e-6, 5, 0.15)]
+    deck("two_reads.sp", events, END)
     write("two_reads.dat", *table([(2.0e-6, 3, 0.45 + 0.005), (3.0e-6, 5, 0.15 - 0.012)], events))
     write("two_reads_swapped.dat", *table([(2.0e-6, 3, 0.45 - 0.012), (3.0e-6, 5, 0.15 + 0.005)], events))
     write("misaddressed.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 4, 0.15)], events))
@@ -72,6 +88,26 @@ def main():
                                 grants=[(1.9e-6, 2.2e-6, 3), (2.1e-6, 3.2e-6, 5)]))
     write("no_overlap.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
                                    grants=[(1.9e-6, 2.1e-6, 3), (2.15e-6, 3.2e-6, 5)]))
+
+    # the address says channel 5 while the leaf grant of channel 4 is high
+    write("wrong_grant.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
+                                    grants=[(1.8e-6, 2.04e-6, 3), (2.8e-6, 3.04e-6, 4)]))
+
+    # cut short of the stop time, and with the peak of IN5 taken out
+    time, columns = table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events)
+    keep = time < 2.5e-6
+    write("cut.dat", time[keep], {name: values[keep] for name, values in columns.items()})
+    write("no_peak.dat", time, columns | {"in5": np.zeros_like(time)})
+    write("extra_peak.dat", time, columns | {"in2": crrc(time, 1.0e-6, 0.3)})
+
+    # channel 5 misses its first peak, tracks its second and is read 2 mV high
+    lost = [(0.2e-6, 5, 0.30), (2.7e-6, 5, 0.20)]
+    end = 5.0e-6
+    deck("lost_first.sp", lost, end)
+    time = np.arange(0, end + STEP / 2, STEP)
+    second = (crrc(time, 0.2e-6, 0.30) + crrc(time, 2.7e-6, 0.20))[time > 3e-6].max()
+    write("lost_first.dat", *table([(4.5e-6, 5, second + 0.002)], lost, end=end))
+
     text = (HERE / "two_reads.dat").read_text().split("\n")
     text[41] = text[41].replace(text[41].split()[3], "nan?", 1)
     (HERE / "garbled.dat").write_text("\n".join(text[:200]))
