@@ -3,23 +3,16 @@ mutex bench, one arbnode with skewed requests
 * One arbnode, two requests swept through zero skew
 * ---------------------------------------------------------------------------
 
-* Run from a folder that holds .spiceinit, arbnode.spice (the subcircuit
-* form of the built netlist) and case.inc. case.inc sets skew and prime and
-* defines the seeded noise sources vnoise0 and vnoise1.
-
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include arbnode.spice
+* benches/mutex.py runs this deck once per skew. It writes case.inc, which
+* includes the corner's header and netlist, sets skew and prime, and defines
+* the seeded noise sources vnoise0 and vnoise1.
 .include case.inc
 
-.param vdd      = 1.2
 .param edge     = 1n
 .param width    = 1.5n
 .param tprime   = 3n
 .param tcontest = 8n
 .param t1       = {tcontest + skew}
-.temp 27
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies

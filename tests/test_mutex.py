@@ -1,20 +1,17 @@
 # ------------------------------------------------------------------ test_mutex.py
-# Mutex bench checks on known waveforms, then the bench
+# Mutex grant checks on known waveforms
 # ---------------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import pytest
 
+from suktree import mutex
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
-sys.path.insert(0, str(ROOT / "tools"))
 
-import mutex  # noqa: E402
-
-VDD = mutex.VDD
+VDD = 1.2
 NS = 1e-9
 
 
@@ -63,7 +60,7 @@ def good_signals():
 
 
 def analyse(name, signals, pointer=0, skew_ps=0.0):
-    return mutex.analyse(mutex.read_data(write_case(name, signals)), pointer, skew_ps)
+    return mutex.analyse(mutex.read_data(write_case(name, signals)), pointer, skew_ps, VDD)
 
 
 # ---------------------------------------------------------------- measures
@@ -217,14 +214,3 @@ def test_simulator_errors_fail():
                  "tran simulation(s) aborted"):
         with pytest.raises(mutex.BenchError):
             mutex.check_log(f"Circuit: mutex bench\n{line}\n")
-
-
-# ---------------------------------------------------------------- bench
-
-def test_bench_passes_at_tt():
-    run = subprocess.run([sys.executable, str(ROOT / "tools" / "mutex.py")],
-                         cwd=ROOT, capture_output=True, text=True, timeout=900)
-    assert run.returncode == 0, run.stdout + run.stderr
-    lines = [line for line in run.stdout.splitlines() if line.startswith("pointer=")]
-    assert len(lines) == 2 * (len(mutex.COARSE_PS) + mutex.BISECT_STEPS)
-    assert all("status=ok" in line for line in lines)

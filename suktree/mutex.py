@@ -1,29 +1,10 @@
-#!/usr/bin/env python3
 # ------------------------------------------------------------------ mutex.py
-# Mutex bench: skew sweep, grant checks, report
+# Grant checks of one arbnode under skewed requests
 # ---------------------------------------------------------------------------
 
-import argparse
-import os
-import random
 import re
-import resource
-import shutil
-import subprocess
-import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
-
-ROOT = Path(__file__).resolve().parent.parent
-DECK = ROOT / "benches" / "mutex.sp"
-NETLIST = ROOT / "build" / "xschem" / "arbnode.spice"
-RUNS = ROOT / "runs" / "mutex"
-
-VDD = 1.2
-HALF = 0.5 * VDD
-LOW = 0.1 * VDD
-HIGH = 0.9 * VDD
 
 # One edge ahead of tcontest in the deck, after the priming grant is over
 CONTEST_START = 7e-9
@@ -32,7 +13,6 @@ COLUMNS = ["time", "v(r0)", "v(r1)", "v(g0)", "v(g1)"]
 COARSE_PS = [-200, -50, -10, 0, 10, 50, 200]
 BISECT_STEPS = 7
 SEED = 20240611
-WORKERS = 2
 
 # Beyond this skew the earlier side has its grant before the other arrives
 CLEAR_SKEW_PS = 100
@@ -100,20 +80,21 @@ def overlap(time, first, second):
     return highest
 
 
-def runts(time, values):
-    """Start times of excursions above LOW that never reach HIGH."""
+def runts(time, values, supply):
+    """Start times of excursions above a tenth of the supply that never reach nine tenths."""
+    low, high = 0.1 * supply, 0.9 * supply
     found = []
     start, peak = None, 0.0
     for k, level in enumerate(values):
-        if level > LOW:
+        if level > low:
             if start is None:
                 start, peak = time[k], level
             peak = max(peak, level)
         elif start is not None:
-            if peak < HIGH:
+            if peak < high:
                 found.append(start)
             start = None
-    if start is not None and peak < HIGH:
+    if start is not None and peak < high:
         found.append(start)
     return found
 
@@ -162,8 +143,9 @@ def check_log(text):
 
 # ---------------------------------------------------------------- checks
 
-def analyse(data, pointer, skew_ps):
+def analyse(data, pointer, skew_ps, supply):
     """Grant checks of one run. The favoured side is the one not served last."""
+    half = 0.5 * supply
     result = Result(pointer=pointer, skew_ps=skew_ps)
     time = data["time"]
     signals = {name: data[f"v({name})"] for name in ("r0", "r1", "g0", "g1")}
@@ -171,9 +153,9 @@ def analyse(data, pointer, skew_ps):
     def contest(times):
         return [when for when in times if when >= CONTEST_START]
 
-    requests = [contest(crossings(time, signals[f"r{side}"], HALF, True)) for side in (0, 1)]
-    rises = [contest(crossings(time, signals[f"g{side}"], HALF, True)) for side in (0, 1)]
-    falls = [contest(crossings(time, signals[f"g{side}"], HALF, False)) for side in (0, 1)]
+    requests = [contest(crossings(time, signals[f"r{side}"], half, True)) for side in (0, 1)]
+    rises = [contest(crossings(time, signals[f"g{side}"], half, True)) for side in (0, 1)]
+    falls = [contest(crossings(time, signals[f"g{side}"], half, False)) for side in (0, 1)]
 
     for side in (0, 1):
         if len(requests[side]) != 1:
@@ -182,22 +164,22 @@ def analyse(data, pointer, skew_ps):
             result.faults.append(f"grant {side} rises {len(rises[side])} times")
         if len(falls[side]) != 1:
             result.faults.append(f"grant {side} falls {len(falls[side])} times")
-        for start in runts(time, signals[f"g{side}"]):
+        for start in runts(time, signals[f"g{side}"], supply):
             result.faults.append(f"runt on grant {side} at {start * 1e9:.3f} ns")
         for when in falls[side]:
-            if value_at(time, signals[f"r{side}"], when) > HALF:
+            if value_at(time, signals[f"r{side}"], when) > half:
                 result.faults.append(f"grant {side} withdrawn at {when * 1e9:.3f} ns")
 
-    primed = crossings(time, signals["g1"], HALF, True)
+    primed = crossings(time, signals["g1"], half, True)
     primed = [when for when in primed if when < CONTEST_START]
     if len(primed) != pointer:
         result.faults.append(f"{len(primed)} priming grants for pointer {pointer}")
-    if [when for when in crossings(time, signals["g0"], HALF, True) if when < CONTEST_START]:
+    if [when for when in crossings(time, signals["g0"], half, True) if when < CONTEST_START]:
         result.faults.append("grant 0 before the contest")
 
     highest = overlap(time, signals["g0"], signals["g1"])
     result.overlap_mv = 1e3 * highest
-    if highest >= HALF:
+    if highest >= half:
         result.faults.append(f"grants overlap at {highest:.3f} V")
 
     if result.faults:
@@ -241,7 +223,7 @@ def flip_bracket(results):
     return flips[0]
 
 
-# ---------------------------------------------------------------- runs
+# ---------------------------------------------------------------- stimulus
 
 def noise_source(name, positive, negative, generator):
     """Seeded Gaussian PWL of 2 mV over the contest edges."""
@@ -252,95 +234,3 @@ def noise_source(name, positive, negative, generator):
         points.append(f"{when:.4e} {generator.gauss(0.0, 2e-3):.4e}")
     points.append(f"{when + 20e-12:.4e} 0")
     return f"{name} {positive} {negative} pwl({' '.join(points)})\n"
-
-
-def prepare():
-    make = subprocess.run(["make", "-s", str(NETLIST.relative_to(ROOT))], cwd=ROOT,
-                          capture_output=True, text=True)
-    if make.returncode != 0:
-        raise BenchError(f"make: {make.stderr.strip()}")
-    text = NETLIST.read_text()
-    if "IS MISSING" in text or "**.subckt arbnode" not in text:
-        raise BenchError(f"{NETLIST}: not a complete arbnode netlist")
-    subcircuit = []
-    for line in text.splitlines():
-        if line.startswith("**.subckt") or line.startswith("**.ends"):
-            line = line[2:]
-        if line.strip() != ".end":
-            subcircuit.append(line)
-    if RUNS.exists():
-        shutil.rmtree(RUNS)
-    RUNS.mkdir(parents=True)
-    return "\n".join(subcircuit) + "\n"
-
-
-def simulate(subcircuit, pointer, skew_ps):
-    folder = RUNS / f"pointer{pointer}_skew{skew_ps:+.4f}ps"
-    folder.mkdir()
-    if not os.environ.get("PDK_ROOT"):
-        raise BenchError("PDK_ROOT is not set")
-    spiceinit = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
-    shutil.copy(spiceinit, folder / ".spiceinit")
-    shutil.copy(DECK, folder / "mutex.sp")
-    (folder / "arbnode.spice").write_text(subcircuit)
-    generator = random.Random(SEED)
-    (folder / "case.inc").write_text(
-        f".param skew={skew_ps:.6f}p prime={pointer}\n"
-        + noise_source("vnoise0", "set0_noisy", "set0_source", generator)
-        + noise_source("vnoise1", "set1_noisy", "set1_source", generator))
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    run = subprocess.run(["ngspice", "-b", "mutex.sp"], cwd=folder, env=env,
-                         capture_output=True, text=True, timeout=300)
-    log = run.stdout + run.stderr
-    (folder / "run.log").write_text(log)
-    if run.returncode != 0:
-        raise BenchError(f"{folder.name}: ngspice exit {run.returncode}")
-    check_log(log)
-    return analyse(read_data(folder / "mutex.dat"), pointer, skew_ps)
-
-
-def sweep(subcircuit, pointer):
-    """Coarse skews, then a bisection on the skew where the winner changes."""
-    coarse = [simulate(subcircuit, pointer, skew) for skew in COARSE_PS]
-    low, high = flip_bracket(coarse)
-    fine = []
-    for _ in range(BISECT_STEPS):
-        middle = simulate(subcircuit, pointer, 0.5 * (low.skew_ps + high.skew_ps))
-        fine.append(middle)
-        if not middle.ok:
-            break
-        if middle.winner == low.winner:
-            low = middle
-        else:
-            high = middle
-    return coarse + fine
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="arbnode skew sweep at tt")
-    parser.parse_args(argv)
-    try:
-        subcircuit = prepare()
-        # One sweep per pointer state, so two ngspice runs at most at once
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            jobs = [pool.submit(sweep, subcircuit, pointer) for pointer in (0, 1)]
-            results = [result for job in jobs for result in job.result()]
-    except BenchError as error:
-        print(f"mutex bench error: {error}")
-        return 2
-
-    for result in sorted(results, key=lambda r: (r.pointer, r.skew_ps)):
-        print(result.line())
-    worst, failed = summary(results)
-    for pointer, result in sorted(worst.items()):
-        print(f"worst_resolve_ps pointer={pointer} = {result.resolve_ps:.1f} "
-              f"at skew_ps={result.skew_ps:.3f}")
-    print(f"highest_overlap_mv = {max(r.overlap_mv for r in results):.1f}")
-    print(f"runs = {len(results)}")
-    print(f"failed_runs = {failed}")
-    print(f"cpu_s = {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime:.1f}")
-    return 1 if failed else 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
