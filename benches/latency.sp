@@ -7,8 +7,8 @@ latency bench, lone flags through tree and addrenc
 
 .param edge   = 1n
 .param first  = 10n
-.param period = 12n
-.param high   = 5n
+.param period = 16n
+.param high   = 8n
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies
@@ -105,46 +105,64 @@ xwa2 a2 vss cparasitic c=10f
 xwv  valid vss cparasitic c=10f
 
 * ---------------------------------------------------------------- measures
+* No meas is used, because one that finds no edge fails and voids the run.
+* Each signal is read on a uniform 5 ps grid instead. Within a window of
+* 8 ns from just before each flag, a signal that is high at the window's end
+* rose where the share of the window spent below half ends. One that is low
+* there never rose, and its edge is placed 1 us late, as is the address of
+* a flag that never rose.
 .save v(vdd) v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7)
 +     v(a0) v(a1) v(a2) v(valid)
 .control
 set num_threads=1
-tran 5p 110n 0 100p
+tran 5p 138n 0 100p
+rusage all
+linearize v(f0) v(f1) v(f2) v(f3) v(f4) v(f5) v(f6) v(f7) v(a0) v(a1) v(a2) v(valid) v(vdd)
 
 let half = 0.5 * vecmax(v(vdd))
+let step = 5p
+let window = 8n
+let never = 1u
 compose bit0 values 0 1 0 1 0 1 0 1
 compose bit1 values 0 0 1 1 0 0 1 1
 compose bit2 values 0 0 0 0 1 1 1 1
 
-* Delay to the last rising address bit and VALID, then the settled code
+* Delay to the last rising address bit and VALID, and the settled code
+let address_errors = 0
 let k = 0
 repeat 8
   set channel = "$&k"
-  let start = 9.5e-9 + k * 12e-9
-  let settled = start + 4.5e-9
-  meas tran flag_at when v(f$channel)=$&half rise=1 td=$&start
-  meas tran valid_at when v(valid)=$&half rise=1 td=$&start
-  let last = valid_at
-  if bit0[k] = 1
-    meas tran a0_at when v(a0)=$&half rise=1 td=$&start
-    let last = (a0_at gt last) ? a0_at : last
+  let start = 9.5n + k * 16n
+  let first = floor(start / step + 0.5)
+  let last = floor((start + window) / step + 0.5)
+
+  let trace = v(f$channel)
+  let flag_at = (trace[$&last] gt half) ? start + window * mean(trace[$&first,$&last] lt half) : never
+  let trace = v(valid)
+  let valid_high = trace[$&last] gt half
+  let settled_at = valid_high ? start + window * mean(trace[$&first,$&last] lt half) : never
+
+  let code = 0
+  let bit = 0
+  foreach name a0 a1 a2
+    let trace = v($name)
+    let high = trace[$&last] gt half
+    let code = code + high * 2^bit
+    let rise_at = high ? start + window * mean(trace[$&first,$&last] lt half) : never
+    let wanted = (bit eq 0) ? bit0[k] : ((bit eq 1) ? bit1[k] : bit2[k])
+    if wanted = 1
+      let settled_at = (rise_at gt settled_at) ? rise_at : settled_at
+    end
+    let bit = bit + 1
   end
-  if bit1[k] = 1
-    meas tran a1_at when v(a1)=$&half rise=1 td=$&start
-    let last = (a1_at gt last) ? a1_at : last
-  end
-  if bit2[k] = 1
-    meas tran a2_at when v(a2)=$&half rise=1 td=$&start
-    let last = (a2_at gt last) ? a2_at : last
-  end
-  meas tran a0_settled find v(a0) at=$&settled
-  meas tran a1_settled find v(a1) at=$&settled
-  meas tran a2_settled find v(a2) at=$&settled
-  let code = (a0_settled gt half) + 2 * (a1_settled gt half) + 4 * (a2_settled gt half)
-  echo "channel $channel reads address $&code"
-  let delay_ns = (last - flag_at) * 1e9
+
+  let wrong = (code ne k) or (valid_high eq 0)
+  let address_errors = address_errors + wrong
+  echo "channel $channel reads address $&code, valid $&valid_high"
+  let delay_ns = (flag_at eq never) ? 1e3 : (settled_at - flag_at) * 1e9
   print delay_ns
   let k = k + 1
 end
+print address_errors
 .endc
 .end
