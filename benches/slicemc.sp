@@ -18,20 +18,20 @@ xrinb srcb inb 0 rppd w=1u l=3.6u
 xrinc srcc inc 0 rppd w=1u l=3.6u
 
 * ----------------------------------------------------------- read timing
-* Reads of a, b and c start at 2.6, 2.9 and 3.2 us in the order of the
-* sequencer: PRE falls, CONNECT rises 20 ns later, VOUT is taken 80 ns after
-* CONNECT rises, CONNECT falls 20 ns after that, then PRE and CLR rise
-* 20 ns later and CLR stays high for 40 ns.
+* Reads of a, b and c start at 2.6, 2.84 and 3.08 us, 12 clock cycles apart,
+* in the order of the sequencer: PRE falls, CONNECT rises 20 ns later, VOUT
+* is taken 80 ns after CONNECT rises, CONNECT falls 20 ns after that, then
+* PRE and CLR rise 20 ns later and CLR stays high for 40 ns.
 vclr_a clra_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.74u 0 2.7405u {vdd} 2.78u {vdd} 2.7805u 0
-vclr_b clrb_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.04u 0 3.0405u {vdd} 3.08u {vdd} 3.0805u 0
-vclr_c clrc_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.34u 0 3.3405u {vdd} 3.38u {vdd} 3.3805u 0
+vclr_b clrb_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.98u 0 2.9805u {vdd} 3.02u {vdd} 3.0205u 0
+vclr_c clrc_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.22u 0 3.2205u {vdd} 3.26u {vdd} 3.2605u 0
 vgnt_a gnta_d 0 pwl 0 0 2.58u 0 2.5805u {vdd} 2.76u {vdd} 2.7605u 0
-vgnt_b gntb_d 0 pwl 0 0 2.88u 0 2.8805u {vdd} 3.06u {vdd} 3.0605u 0
-vgnt_c gntc_d 0 pwl 0 0 3.18u 0 3.1805u {vdd} 3.36u {vdd} 3.3605u 0
+vgnt_b gntb_d 0 pwl 0 0 2.82u 0 2.8205u {vdd} 3.0u {vdd} 3.0005u 0
+vgnt_c gntc_d 0 pwl 0 0 3.06u 0 3.0605u {vdd} 3.24u {vdd} 3.2405u 0
 vpre   pre_d  0 pwl 0 {vdd} 2.6u {vdd} 2.6005u 0 2.74u 0 2.7405u {vdd}
-+ 2.9u {vdd} 2.9005u 0 3.04u 0 3.0405u {vdd} 3.2u {vdd} 3.2005u 0 3.34u 0 3.3405u {vdd}
++ 2.84u {vdd} 2.8405u 0 2.98u 0 2.9805u {vdd} 3.08u {vdd} 3.0805u 0 3.22u 0 3.2205u {vdd}
 vcon   con_d  0 pwl 0 0 2.62u 0 2.6205u {vdd} 2.72u {vdd} 2.7205u 0
-+ 2.92u 0 2.9205u {vdd} 3.02u {vdd} 3.0205u 0 3.22u 0 3.2205u {vdd} 3.32u {vdd} 3.3205u 0
++ 2.86u 0 2.8605u {vdd} 2.96u {vdd} 2.9605u 0 3.1u 0 3.1005u {vdd} 3.2u {vdd} 3.2005u 0
 
 * real edges through kit buffers
 xbclra clra  clra_d vddd 0 sg13g2_buf_1
@@ -72,19 +72,20 @@ xwbus bus 0 cparasitic c=10f
 xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
 
-.option method=gear reltol=1e-4 chgtol=1e-16
-.tran 0.5n 3.5u 0 5n
+.option method=gear reltol=1e-4 chgtol=1e-15
+.tran 0.5n 3.2u 0 1n
 
 .control
 set num_threads=1
 save v(ina) v(inb) v(inc) v(vout)
 run
+rusage all
 meas tran peak_a max v(ina) from=0.5u to=2.5u
 meas tran peak_b max v(inb) from=0.5u to=2.5u
 meas tran peak_c max v(inc) from=0.5u to=2.5u
 meas tran out_a find v(vout) at=2.7u
-meas tran out_b find v(vout) at=3u
-meas tran out_c find v(vout) at=3.3u
+meas tran out_b find v(vout) at=2.94u
+meas tran out_c find v(vout) at=3.18u
 
 * every error is judged, so each is printed under the one name
 let error_a = 1e3*abs(out_a - peak_a)
