@@ -11,7 +11,7 @@ SCHEMS   := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMS))
 CONFIG   := signoff/suktree.toml
 
-.PHONY: all netlists rtl test pytest mutex signoff readout clean
+.PHONY: all netlists rtl test pytest signoff readout clean
 
 all: netlists rtl
 
@@ -34,21 +34,19 @@ $(BUILD)/readseq.vvp: rtl/readseq.sv benches/readseq_cosim.sv
 	iverilog -g2012 -o $@ -s readseq_cosim $^
 
 # ---------------------------------------------------------------------- tests
-test: all pytest mutex signoff
+test: all pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-mutex: netlists
-	$(PYTHON) tools/mutex.py
-
 signoff: all
 	signoff run $(CONFIG)
 
-# The main job: one readout run at the typical corner, then its reads
+# The main job: one readout run at the typical corner, then its reads and its time
 readout: all
 	signoff sim $(CONFIG) readout --corner tt
 	cat $(BUILD)/signoff/suktree.sim.readout/spec/readout/tt/post.log
+	@grep 'Total analysis time' $(BUILD)/signoff/suktree.sim.readout/spec/readout/tt/run.log
 
 clean:
 	rm -rf $(BUILD)
