@@ -20,7 +20,8 @@ Xcp3   INP   VSS   cparasitic C=34f
 
 * ---------------------------------------------------------------- buffer and ADC load
 Xbuf   VDD VSS INP INN OUT VBP VBN buffer
-Xload  OUT   VSS   cap_cmim w=36.5u l=36.5u m=1
+* The ADC's input, a fixed 2 pF that follows no corner
+Cadc   OUT   VSS   2p
 
 * The loop is broken at INN. The inductor closes it at DC and the capacitor
 * injects the test signal.

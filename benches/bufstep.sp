@@ -1,6 +1,6 @@
 Buffer step settling
 * ---------------------------------------------------------------- bufstep.sp
-* Buffer settling, 0.3 V steps into 2 pF
+* Buffer settling, 0.3 V steps up to 0.46 V into 2 pF
 * ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------- supplies and bias
@@ -10,7 +10,9 @@ Iref   VDD   IREF  10u
 Xbias  VDD VSS IREF VBP VBN VBL VMID bias
 
 * ---------------------------------------------------------------- step through the tree path
-Vin    SRC   0     pulse(0.1 0.4 100n 1n 1n 499n 2u)
+* 0.3 V up and down from 0.1 V, then up to 0.46 V and down from it
+Vin    SRC   0     pwl(0 0.1 100n 0.1 101n 0.4 600n 0.4 601n 0.1
++                      1100n 0.1 1101n 0.16 1600n 0.16 1601n 0.46 2100n 0.46 2101n 0.16)
 Xpath1 SRC   P1    VSS rppd w=1u l=38.6u m=1 b=0
 Xcp1   P1    VSS   cparasitic C=33f
 Xpath2 P1    P2    VSS rppd w=1u l=38.6u m=1 b=0
@@ -20,27 +22,38 @@ Xcp3   INP   VSS   cparasitic C=34f
 
 * ---------------------------------------------------------------- buffer and ADC load
 Xbuf   VDD VSS INP OUT OUT VBP VBN buffer
-Xload  OUT   VSS   cap_cmim w=36.5u l=36.5u m=1
+* The ADC's input, a fixed 2 pF that follows no corner
+Cadc   OUT   VSS   2p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1
 save out
-tran 0.05n 1100n
+tran 0.05n 2600n
 
 * Final values are taken just before the next edge.
 meas tran final_up   find v(out) at=595n
 meas tran final_down find v(out) at=1095n
+meas tran final_top  find v(out) at=2095n
+meas tran final_off  find v(out) at=2595n
 
 let error_up = abs(v(out) - final_up)
 let error_down = abs(v(out) - final_down)
-meas tran end_up   when error_up=1m   cross=last from=100n to=595n
-meas tran end_down when error_down=1m cross=last from=600n to=1095n
+let error_top = abs(v(out) - final_top)
+let error_off = abs(v(out) - final_off)
+meas tran end_up   when error_up=1m   cross=last from=100n  to=595n
+meas tran end_down when error_down=1m cross=last from=600n  to=1095n
+meas tran end_top  when error_top=1m  cross=last from=1600n to=2095n
+meas tran end_off  when error_off=1m  cross=last from=2100n to=2595n
 
 let settle_ns = (end_up - 100n)*1e9
 print settle_ns
 let settle_ns = (end_down - 600n)*1e9
+print settle_ns
+let settle_ns = (end_top - 1600n)*1e9
+print settle_ns
+let settle_ns = (end_off - 2100n)*1e9
 print settle_ns
 .endc
 
