@@ -30,7 +30,7 @@ Vpunit PD    0     0.5
 Xnunit ND    VBN   VSS  VSS  sg13_lv_nmos w=2u l=1u ng=1 m=1
 Vnunit VDDP  ND    0.7
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 .control
 set num_threads=1

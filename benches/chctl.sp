@@ -4,7 +4,7 @@ chctl bench, channel state sequence
 * ---------------------------------------------------------------------------
 
 .param edge = 1n
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 
 * ---------------------------------------------------------------- supplies
 vdd vdd 0 {vdd}

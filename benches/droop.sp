@@ -42,7 +42,7 @@ x1      vdd vss in vbp vbn vbl clr chg chgb bl blb vss vdd out cmp hold hold sli
 xro     midsrc  out  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
 xco     out  vss  cparasitic  C=50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save hold cmp

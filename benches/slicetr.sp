@@ -53,7 +53,7 @@ xco1    out1  vss  cparasitic  C=50f
 xco2    out2  vss  cparasitic  C=50f
 xco3    out3  vss  cparasitic  C=50f
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 chgtol=1e-16
 .control
 set num_threads=1
 save in1 in2 in3 hold1 hold2 hold3 cmp1 cmp2 cmp3
