@@ -1,7 +1,10 @@
 * suktree, three slices on one tree path for mismatch
 
 * Slices a and b share the pair node L0, slice c sits on L1, and both pair
-* nodes reach BUS through M0, as channels 0, 1 and 2 do in the tree.
+* nodes reach BUS through M0, as channels 0, 1 and 2 do in the tree. The
+* path carries the tree's own loads: its estimated wires, the open leaf
+* switch of channel 3 on L1, and the other half of the tree (M1, L2, L3 and
+* the leaf switches of channels 4 to 7) behind its upper switch on BUS.
 
 * ----------------------------------------------------------------- supplies
 * Supplies ramp up in 100 ns, so the operating point is taken at zero supply.
@@ -62,12 +65,32 @@ xsw1 vdd 0 l1 m0 gntc pre tgsw
 xsw2 vdd 0 m0 bus m0grant pre tgsw
 xpre vdd 0 bus vmid pre prech
 
-* Estimated wire loads of the path. M0 and BUS carry 10 fF here against the
-* tree's 15 fF, and the switches of the other channels are absent.
+* ------------------------------------------------------------- tree loads
+* Estimated wires, as in the tree
 xwl0  l0  0 cparasitic c=10f
 xwl1  l1  0 cparasitic c=10f
-xwm0  m0  0 cparasitic c=10f
-xwbus bus 0 cparasitic c=10f
+xwl2  l2  0 cparasitic c=10f
+xwl3  l3  0 cparasitic c=10f
+xwm0  m0  0 cparasitic c=15f
+xwm1  m1  0 cparasitic c=15f
+xwbus bus 0 cparasitic c=15f
+
+* The other half of the tree, its grants low, closed by PRE as in the tree
+xsw3 vdd 0 m1 bus 0 pre tgsw
+xsw4 vdd 0 l2 m1 0 pre tgsw
+xsw5 vdd 0 l3 m1 0 pre tgsw
+
+* Open leaf switches of the idle channels 3 to 7, their holds at VBL
+xmsn3 vbl 0 l1 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmsp3 l1 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xmsn4 vbl 0 l2 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmsp4 l2 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xmsn5 vbl 0 l2 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmsp5 l2 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xmsn6 vbl 0 l3 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmsp6 l3 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+xmsn7 vbl 0 l3 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
+xmsp7 l3 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 
 xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
