@@ -61,7 +61,7 @@ xload1 switch1 g1 vss vdd vss sg13g2_nor2_1
 .save v(r0) v(r1) v(g0) v(g1)
 .control
 set num_threads=1
-tran 2p 12n 0 20p
+tran 2p 16n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata mutex.dat v(r0) v(r1) v(g0) v(g1)
