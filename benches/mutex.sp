@@ -9,7 +9,8 @@ mutex bench, one arbnode with skewed requests
 .include case.inc
 
 .param edge     = 1n
-.param width    = 1.5n
+.param sedge    = 0.2n
+.param width    = 0.4n
 .param tprime   = 3n
 .param tcontest = 8n
 .param t1       = {tcontest + skew}
@@ -26,12 +27,14 @@ xrrst rst_source rst_pad vss rppd w=1u l=3.6u m=1 b=0
 xbrst rst rst_pad vdd vss sg13g2_buf_1
 
 * Side 1 is served alone first when prime=1, so its pointer says side 1.
-vset0 set0_source 0 pwl(0 0 {tcontest} 0 {tcontest + edge} {vdd}
-+                       {tcontest + width} {vdd} {tcontest + width + edge} 0)
-vset1 set1_source 0 pwl(0 0 {tprime} 0 {tprime + edge} {vdd * prime}
-+                       {tprime + width} {vdd * prime} {tprime + width + edge} 0
-+                       {t1} 0 {t1 + edge} {vdd}
-+                       {t1 + width} {vdd} {t1 + width + edge} 0)
+* Set pulses are 0.4 ns long, so that they end before a grant, delayed,
+* releases its request at ff; 1.5 ns pulses set the clients again there.
+vset0 set0_source 0 pwl(0 0 {tcontest} 0 {tcontest + sedge} {vdd}
++                       {tcontest + width} {vdd} {tcontest + width + sedge} 0)
+vset1 set1_source 0 pwl(0 0 {tprime} 0 {tprime + sedge} {vdd * prime}
++                       {tprime + width} {vdd * prime} {tprime + width + sedge} 0
++                       {t1} 0 {t1 + sedge} {vdd}
++                       {t1 + width} {vdd} {t1 + width + sedge} 0)
 
 * The seeded noise of case.inc, in series with each source, breaks an exact
 * tie. trrandom is not used because its steps stall the timestep at the
