@@ -1,0 +1,116 @@
+# Simulation cost over the CI budget
+
+## 1 Cause
+
+The signoff run of the first cut took about 19,600 CPU-seconds, which a
+machine with two cores cannot finish within the 120 minutes of a CI run. About
+80% of that time is the evaluation of the PSP devices, so the cost follows the
+number of time points and iterations. Three things inflated them. The
+sequencer's clock came from a pulse source through `adc_bridge`, which put four
+analog breakpoints in every 20 ns cycle. Every bench ran with chgtol of
+0.1 fC, which was set to keep a chctl latch from flipping in 5 ns steps. And
+the late-reads case ran in a whole-circuit deck of its own beside all-flags.
+
+## 2 Fix
+
+The clock is now a digital `d_osc` output straight into the d_cosim instance,
+with its edges delayed by 110 ps so that they fall where the pulse and its
+bridge put them (10.11 ns plus 20 ns steps). The whole-circuit decks run at
+the default chgtol with a maximum step of 1 ns. The mismatch bench runs at
+chgtol of 1 fC with a 1 ns step, and its reads follow each other 240 ns apart
+as the sequencer's 12-cycle read does. The other benches keep chgtol of
+0.1 fC on their own option lines, so they run as before. The late reads and
+the all-flags reads are one deck: eight 0.15 V peaks read with SETTLE = 7,
+then a sequencer reset at 5.5 us, then eight 0.45 V peaks from 6.3 us read
+with SETTLE = 3.
+
+Every comparison below is between two runs of the same schematics, made with
+`signoff sim signoff/suktree.toml BENCH --corner C` on this machine while other
+simulations shared it. CPU seconds are user time of the whole `signoff sim`
+command from `/usr/bin/time`. The reads of the whole-circuit runs were
+compared with the read parser of the first cut on both tables.
+
+The readout deck gives the same reads at every corner, shown in the table
+below.
+
+| Corner | CPU before | CPU after | Reads | Worst error before, after | Largest change of a read |
+|---|---|---|---|---|---|
+| tt | 2,237 s | 942 s | the same 10 | 3.067, 3.068 mV | 0.004 mV |
+| ss | 2,322 s | 816 s | the same 10 | 3.232, 3.231 mV | 0.005 mV |
+| ff | 1,609 s | 921 s | the same 9, the same miss | 3.809, 3.810 mV | 0.006 mV |
+
+Each read's time at the falling edge of SAMPLE moved by at most 0.5 ns, one
+step of the saved table, except one read at ff that came 20 ns later. There
+VALID rose within about 0.2 ns of a clock edge in both runs, so the first
+synchronizer stage took it one cycle later. The value read moved by 0.006 mV.
+
+The merged all-flags deck gives the same reads as the two decks before, shown
+in the table below. The runs before at ff, and the late reads before at ss,
+were not repeated, so their figures are those of the first cut's CI run.
+
+| Corner | CPU before (allflags, latereads) | CPU after | Reads | queued_error before, after | late_error before, after |
+|---|---|---|---|---|---|
+| tt | 889 s, 1,115 s | 778 s | the same 16 | 2.329, 2.392 mV | 3.108, 3.109 mV |
+| ss | 904 s, not repeated | 1,143 s | the same 16 | 1.727, 1.779 mV | 3.28 (CI run), 3.282 mV |
+| ff | not repeated | 1,112 s | 16, no error | 3.16 (CI run), 3.226 mV | 3.87 (CI run), 3.873 mV |
+
+The late reads change by 0.001 mV at tt. The queued reads change by up to
+0.063 mV, because the 0.45 V peaks now ride on the tail of the 0.15 V pulses,
+4 mV at the peak and falling, which the error takes in through the input pin's
+peak (0.454 V). The falling tail also ends each 0.45 V peak sooner, so at ss
+the first flag came 9 ns earlier, crossed a clock edge, and every queued read
+came one cycle (20 ns) earlier. The read order and the addresses are the same.
+
+The ngspice logs show that the CPU time per iteration varied from 9.5 to
+13.4 ms between these runs, because the machine was shared. The merged deck
+at ss took 84,740 iterations and the readout at ss 85,142, which took 813 s
+of analysis. The whole-circuit runs therefore take about 800 s when the
+machine is not loaded, and up to 1,143 s when it is, which exceeds the
+15 CPU-minutes aimed at.
+
+The mismatch bench was compared over two samples at tt and ss before its
+path loads changed, shown in the table below as signed errors of slices a, b
+and c (0.15, 0.3 and 0.45 V). Its reads moved by at most 0.02 mV. At tt the
+same deck with chgtol of 0.1 fC gave the same holds within 0.002 mV, so the
+chctl latches hold at 1 fC. With chgtol of 1 fC and a 1 ns step, all 40
+samples at ss ran to the end, where the default chgtol had stopped samples 22
+and 29 with "Timestep too small".
+
+| Run | Sample 1 (mV) | Sample 2 (mV) | CPU |
+|---|---|---|---|
+| tt, before (0.1 fC, 5 ns step, reads 300 ns apart) | +5.079, +0.815, -3.207 | +0.934, -0.156, -3.357 | 149 s |
+| tt, after (1 fC, 1 ns step, reads 240 ns apart) | +5.079, +0.833, -3.187 | +0.934, -0.137, -3.335 | 105 s |
+| tt, after with 0.1 fC | +5.079, +0.833, -3.188 | +0.934, -0.137, -3.337 | 139 s |
+| ss, before | +4.777, +0.736, -3.156 | | |
+| ss, after | +4.776, +0.756, -3.139 | +0.872, -0.046, -2.986 | |
+
+The latency bench now reads its edges from a uniform grid instead of `meas`
+and gives each flag 16 ns instead of 12 ns. At ss its worst delay moved from
+2.052 ns to 2.049 ns. The short benches (bufac, bufstep, pdac, droop, chctl,
+latency, slicetr, biasop) keep chgtol of 0.1 fC.
+
+## 3 Budget
+
+The CPU time of each bench after the change is given below, from single runs
+on the shared machine. The whole CI run holds every row's corners, 40
+mismatch samples at ss, and the address fault, which reruns the latency bench
+at tt, ss and ff.
+
+| Bench | tt | ss | ff | Sum |
+|---|---|---|---|---|
+| readout | 942 s | 816 s | 921 s | 2,679 s |
+| allflags (merged) | 778 s | 1,143 s | 1,112 s | 3,033 s |
+| slicemc, 40 samples | | 2,395 s | | 2,395 s |
+| latency | 210 s | 196 s | 202 s | 608 s |
+| address fault (latency, patched) | about 210 s | about 196 s | about 202 s | 608 s |
+| mutex, 28 runs each | 99 s | 107 s | 111 s | 317 s |
+| bufstep | 26 s | 17 s | 16 s | 59 s |
+| bufac, pdac, chctl, droop | under 6 s each | | | about 40 s |
+| Total | | | | 9,739 s (162 min) |
+
+The total exceeds the 150 CPU-minutes of the budget by 12 minutes before the
+extracted slice is in. The runs above took 9.5 to 13.4 ms an iteration as the
+shared machine's load changed. At 9.5 ms an iteration, as the readout run at
+ss took, the whole-circuit runs would take about 4,800 s and the mismatch
+samples about 1,750 s (43.5 s each), about 8,900 s (148 min) in all, which
+leaves no room for the extracted slice. The budget is therefore still open.
