@@ -81,12 +81,12 @@ and 29 with "Timestep too small".
 | tt, before (0.1 fC, 5 ns step, reads 300 ns apart) | +5.079, +0.815, -3.207 | +0.934, -0.156, -3.357 | 149 s |
 | tt, after (1 fC, 1 ns step, reads 240 ns apart) | +5.079, +0.833, -3.187 | +0.934, -0.137, -3.335 | 105 s |
 | tt, after with 0.1 fC | +5.079, +0.833, -3.188 | +0.934, -0.137, -3.337 | 139 s |
-| ss, before | +4.777, +0.736, -3.156 | | |
-| ss, after | +4.776, +0.756, -3.139 | +0.872, -0.046, -2.986 | |
+| ss, before | +4.777, +0.736, -3.156 | +0.872, -0.065, -3.004 | 128 s |
+| ss, after | +4.776, +0.756, -3.139 | +0.872, -0.046, -2.986 | 107 s |
 
 The latency bench now reads its edges from a uniform grid instead of `meas`
 and gives each flag 16 ns instead of 12 ns. At ss its worst delay moved from
-2.052 ns to 2.049 ns. The short benches (bufac, bufstep, pdac, droop, chctl,
+2.052 ns to 2.049 ns, and it took 196 s against 217 s. The short benches (bufac, bufstep, pdac, droop, chctl,
 latency, slicetr, biasop) keep chgtol of 0.1 fC.
 
 ## 3 Budget
