@@ -45,14 +45,14 @@ VALID rose within about 0.2 ns of a clock edge in both runs, so the first
 synchronizer stage took it one cycle later. The value read moved by 0.006 mV.
 
 The merged all-flags deck gives the same reads as the two decks before, shown
-in the table below. The late reads before at ss and ff were not repeated, so
-their figures are those of the first cut's CI run.
+in the table below. The late reads before at ss were not repeated, so that
+figure is the first cut's CI run's.
 
 | Corner | CPU before (allflags, latereads) | CPU after | Reads | queued_error before, after | late_error before, after |
 |---|---|---|---|---|---|
 | tt | 889 s, 1,115 s | 778 s | the same 16 | 2.329, 2.392 mV | 3.108, 3.109 mV |
 | ss | 904 s, not repeated | 1,143 s | the same 16 | 1.727, 1.779 mV | 3.28 (CI run), 3.282 mV |
-| ff | 1,317 s, not repeated | 1,112 s | the same 8 queued, 8 late with no error | 3.159, 3.226 mV | 3.87 (CI run), 3.873 mV |
+| ff | 1,317 s, 1,510 s | 1,112 s | the same 8 queued, 8 late with no error | 3.159, 3.226 mV | 3.873, 3.873 mV |
 
 The late reads change by 0.001 mV at tt. The queued reads change by up to
 0.069 mV, because the 0.45 V peaks now ride on the tail of the 0.15 V pulses,
