@@ -14,7 +14,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl layout rules picture test pytest mutex signoff readout clean
+.PHONY: all netlists rtl layout rules picture test pytest signoff readout crossings clean
 
 all: netlists rtl layout
 
@@ -58,22 +58,23 @@ rules: $(LAYOUT)
 	$(KLAYOUT) tools/widespace.py $(LAYOUT)
 
 # ---------------------------------------------------------------------- tests
-test: all pytest rules mutex signoff
+test: all pytest rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-mutex: netlists
-	$(PYTHON) tools/mutex.py
-
+# Both configurations run, and either one failing fails the target.
 signoff: all
-	signoff run signoff/slice.toml
-	signoff run $(CONFIG)
+	@status=0; \
+	signoff run signoff/slice.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
-# The main job: one readout run at the typical corner, then its reads
+# The main job: one readout run at the typical corner, then its reads and its time
 readout: all
 	signoff sim $(CONFIG) readout --corner tt
 	cat $(BUILD)/signoff/suktree.sim.readout/spec/readout/tt/post.log
+	@grep 'Total analysis time' $(BUILD)/signoff/suktree.sim.readout/spec/readout/tt/run.log
 
 clean:
 	rm -rf $(BUILD)

@@ -3,23 +3,17 @@ mutex bench, one arbnode with skewed requests
 * One arbnode, two requests swept through zero skew
 * ---------------------------------------------------------------------------
 
-* Run from a folder that holds .spiceinit, arbnode.spice (the subcircuit
-* form of the built netlist) and case.inc. case.inc sets skew and prime and
-* defines the seeded noise sources vnoise0 and vnoise1.
-
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include arbnode.spice
+* benches/mutex.py runs this deck once per skew. It writes case.inc, which
+* includes the corner's header and netlist, sets skew and prime, and defines
+* the seeded noise sources vnoise0 and vnoise1.
 .include case.inc
 
-.param vdd      = 1.2
 .param edge     = 1n
-.param width    = 1.5n
+.param sedge    = 0.2n
+.param width    = 0.4n
 .param tprime   = 3n
 .param tcontest = 8n
 .param t1       = {tcontest + skew}
-.temp 27
 .option method=gear reltol=1e-4
 
 * ---------------------------------------------------------------- supplies
@@ -33,12 +27,14 @@ xrrst rst_source rst_pad vss rppd w=1u l=3.6u m=1 b=0
 xbrst rst rst_pad vdd vss sg13g2_buf_1
 
 * Side 1 is served alone first when prime=1, so its pointer says side 1.
-vset0 set0_source 0 pwl(0 0 {tcontest} 0 {tcontest + edge} {vdd}
-+                       {tcontest + width} {vdd} {tcontest + width + edge} 0)
-vset1 set1_source 0 pwl(0 0 {tprime} 0 {tprime + edge} {vdd * prime}
-+                       {tprime + width} {vdd * prime} {tprime + width + edge} 0
-+                       {t1} 0 {t1 + edge} {vdd}
-+                       {t1 + width} {vdd} {t1 + width + edge} 0)
+* Set pulses are 0.4 ns long, so that they end before a grant, delayed,
+* releases its request at ff; 1.5 ns pulses set the clients again there.
+vset0 set0_source 0 pwl(0 0 {tcontest} 0 {tcontest + sedge} {vdd}
++                       {tcontest + width} {vdd} {tcontest + width + sedge} 0)
+vset1 set1_source 0 pwl(0 0 {tprime} 0 {tprime + sedge} {vdd * prime}
++                       {tprime + width} {vdd * prime} {tprime + width + sedge} 0
++                       {t1} 0 {t1 + sedge} {vdd}
++                       {t1 + width} {vdd} {t1 + width + sedge} 0)
 
 * The seeded noise of case.inc, in series with each source, breaks an exact
 * tie. trrandom is not used because its steps stall the timestep at the
@@ -68,7 +64,7 @@ xload1 switch1 g1 vss vdd vss sg13g2_nor2_1
 .save v(r0) v(r1) v(g0) v(g1)
 .control
 set num_threads=1
-tran 2p 12n 0 20p
+tran 2p 16n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata mutex.dat v(r0) v(r1) v(g0) v(g1)
