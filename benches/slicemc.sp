@@ -21,16 +21,18 @@ xrinb srcb inb 0 rppd w=1u l=3.6u
 xrinc srcc inc 0 rppd w=1u l=3.6u
 
 * ----------------------------------------------------------- read timing
-* Reads of a, b and c start at 2.6, 2.84 and 3.08 us, 12 clock cycles apart,
-* in the order of the sequencer: PRE falls, CONNECT rises 20 ns later, VOUT
+* Reads of c, b and a start at 2.6, 2.84 and 3.08 us, 12 clock cycles apart,
+* so that each channel has flagged before its read, as the sequencer needs.
+* The 0.15 V peak is read last, because it flags last. Each read follows the
+* order of the sequencer: PRE falls, CONNECT rises 20 ns later, VOUT
 * is taken 80 ns after CONNECT rises, CONNECT falls 20 ns after that, then
 * PRE and CLR rise 20 ns later and CLR stays high for 40 ns.
-vclr_a clra_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.74u 0 2.7405u {vdd} 2.78u {vdd} 2.7805u 0
+vclr_c clrc_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.74u 0 2.7405u {vdd} 2.78u {vdd} 2.7805u 0
 vclr_b clrb_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 2.98u 0 2.9805u {vdd} 3.02u {vdd} 3.0205u 0
-vclr_c clrc_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.22u 0 3.2205u {vdd} 3.26u {vdd} 3.2605u 0
-vgnt_a gnta_d 0 pwl 0 0 2.58u 0 2.5805u {vdd} 2.76u {vdd} 2.7605u 0
+vclr_a clra_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0 3.22u 0 3.2205u {vdd} 3.26u {vdd} 3.2605u 0
+vgnt_c gntc_d 0 pwl 0 0 2.58u 0 2.5805u {vdd} 2.76u {vdd} 2.7605u 0
 vgnt_b gntb_d 0 pwl 0 0 2.82u 0 2.8205u {vdd} 3.0u {vdd} 3.0005u 0
-vgnt_c gntc_d 0 pwl 0 0 3.06u 0 3.0605u {vdd} 3.24u {vdd} 3.2405u 0
+vgnt_a gnta_d 0 pwl 0 0 3.06u 0 3.0605u {vdd} 3.24u {vdd} 3.2405u 0
 vpre   pre_d  0 pwl 0 {vdd} 2.6u {vdd} 2.6005u 0 2.74u 0 2.7405u {vdd}
 + 2.84u {vdd} 2.8405u 0 2.98u 0 2.9805u {vdd} 3.08u {vdd} 3.0805u 0 3.22u 0 3.2205u {vdd}
 vcon   con_d  0 pwl 0 0 2.62u 0 2.6205u {vdd} 2.72u {vdd} 2.7205u 0
@@ -100,15 +102,25 @@ cadc vout 0 2p
 
 .control
 set num_threads=1
-save v(ina) v(inb) v(inc) v(vout)
+save v(ina) v(inb) v(inc) v(vout) v(flaga) v(flagb) v(flagc) v(vdd)
 run
 rusage all
 meas tran peak_a max v(ina) from=0.5u to=2.5u
 meas tran peak_b max v(inb) from=0.5u to=2.5u
 meas tran peak_c max v(inc) from=0.5u to=2.5u
-meas tran out_a find v(vout) at=2.7u
+meas tran out_c find v(vout) at=2.7u
 meas tran out_b find v(vout) at=2.94u
-meas tran out_c find v(vout) at=3.18u
+meas tran out_a find v(vout) at=3.18u
+
+* FLAG must lead the fall of PRE that starts its read
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+meas tran flag_a when v(flaga)=half rise=1
+meas tran flag_b when v(flagb)=half rise=1
+meas tran flag_c when v(flagc)=half rise=1
+let lead_a = (3.08e-6 - flag_a)*1e9
+let lead_b = (2.84e-6 - flag_b)*1e9
+let lead_c = (2.6e-6 - flag_c)*1e9
+echo "flag leads of the reads $&lead_a $&lead_b $&lead_c ns"
 
 * every error is judged, so each is printed under the one name
 let error_a = 1e3*abs(out_a - peak_a)
