@@ -20,12 +20,12 @@ C {lab_pin.sym} 280 -500 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -470 0 1 {name=l3 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 320 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
 T {10 VBP units at 10 uA} 240 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mladder w=40u l=1u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mladder w=160u l=1u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -500 0 0 {name=l6 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 620 -470 0 1 {name=l7 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 620 -500 0 1 {name=l8 sig_type=std_logic lab=VDD}
-T {10 VBP units feed the ladder} 540 -450 0 0 0.2 0.2 {}
+T {40 VBP units feed the ladder} 540 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -300 0 0 {name=Mrefcas w=20u l=1u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l9 sig_type=std_logic lab=IREF}
 C {lab_pin.sym} -20 -300 0 0 {name=l10 sig_type=std_logic lab=IREF}
@@ -50,16 +50,18 @@ C {lab_pin.sym} 280 -100 0 0 {name=l22 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 320 -70 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 -100 0 1 {name=l24 sig_type=std_logic lab=VSS}
 T {10 VBN units, 10 uA into Mpref} 240 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=Rtop w=1e-6 l=37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -500 0 0 {name=Rtop w=1e-6 l=8.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -530 0 1 {name=l25 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 900 -470 0 1 {name=l26 sig_type=std_logic lab=TAP}
-C {sg13g2_pr/rppd.sym} 900 -350 0 0 {name=Rmiddle w=1e-6 l=37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -350 0 0 {name=Rmiddle w=1e-6 l=8.86e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -380 0 1 {name=l27 sig_type=std_logic lab=TAP}
 C {lab_pin.sym} 900 -320 0 1 {name=l28 sig_type=std_logic lab=VBL}
-C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=Rbottom w=1e-6 l=37e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 900 -200 0 0 {name=Rbottom w=1e-6 l=10e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 900 -230 0 1 {name=l29 sig_type=std_logic lab=VBL}
 C {lab_pin.sym} 900 -170 0 1 {name=l30 sig_type=std_logic lab=VSS}
-T {three equal 9.6 kOhm units, so VMID is 3 VBL} 840 -130 0 0 0.2 0.2 {}
+T {2.65 kOhm below VBL, so a channel returning
+to the baseline moves VBL by under 5 mV. VBL is
+0.11 V at tt so that it stays at 0.1 V at ff} 840 -130 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=Cvmid model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -530 0 1 {name=l31 sig_type=std_logic lab=VMID}
 C {lab_pin.sym} 1200 -470 0 1 {name=l32 sig_type=std_logic lab=VSS}
