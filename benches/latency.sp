@@ -9,7 +9,7 @@ latency bench, lone flags through tree and addrenc
 .param first  = 10n
 .param period = 16n
 .param high   = 8n
-.option method=gear reltol=1e-4 chgtol=1e-16
+.option method=gear reltol=1e-3
 
 * ---------------------------------------------------------------- supplies
 vdd  vdd         0 {vdd}

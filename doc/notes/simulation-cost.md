@@ -89,6 +89,13 @@ and gives each flag 16 ns instead of 12 ns. At ss its worst delay moved from
 2.052 ns to 2.049 ns, and it took 196 s against 217 s. The short benches (bufac, bufstep, pdac, droop, chctl,
 latency, slicetr, biasop) keep chgtol of 0.1 fC.
 
+The latency bench then ran at reltol of 1e-3 with the default chgtol, which
+took its analysis at ss from 210 s to 41 s (33 s and 44 s at ff and tt).
+The worst delays moved from 1.229, 2.049 and 0.819 ns to 1.259, 2.109 and
+0.849 ns at tt, ss and ff, and every lone flag still settled on its own
+address. The same deck at reltol of 1e-4 with the default chgtol took 79 s at
+ss and moved the delay by 0.005 ns.
+
 ## 3 Budget
 
 The CPU time of each bench after the change is given below, from single runs
