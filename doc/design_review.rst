@@ -6,7 +6,9 @@ suktree design review
 ==========
 
 The plan was reviewed before design work by reading and hand calculation. A
-second reading of the plan and the specification added the cases C1 to C3.
+second reading of the plan and the specification added the cases C1 to C3,
+and a review of the first cut, by reading its netlists, benches and results
+and repeating its signoff run, added R13 to R21.
 Each row below gives the failing case, its severity, the fix taken into the
 design, and the test or run that covers it. A test marked *later* is not built
 yet, and its part stands in ``signoff/pending``.
@@ -35,17 +37,17 @@ yet, and its part stands in ``signoff/pending``.
        channel goes blind in about 140 us.
      - Breaks function
      - The baseline switch stays closed and charging stays off in IDLE.
-     - *Later*: a slice idles 200 us at ff and 85 C before a 0.15 V pulse, at
-       the crossings.
+     - ``idle`` bench: a slice idles 200 us at ff and 85 C before a 0.15 V
+       pulse, own row idle_error (15 mV) at ff.
    * - R3
      - Charge sharing with about 110 fF of path at ff and 0.9 times cap_cmim
        reaches -5.2 mV, and the signed budget reaches -15 mV.
      - Blocks peak_error at ff
      - C_hold is 5 pF, C_path is held to 100 fF, and the budget is signed at
        both ends of the range.
-     - Row peak_error at every corner (schematic now, extracted slice
-       *later*). The C_path tally from the layout comes with the slice
-       layout, *later*.
+     - Row peak_error at every corner with the extracted slice. The C_path
+       tally of the ``cpath`` bench (drawn slices, estimated tree wires) is
+       in the README.
    * - R4
      - Three switches closing at CONNECT draw 0.8 to 2.2 mV from HOLD at ff.
      - Risks peak_error
@@ -87,34 +89,39 @@ yet, and its part stands in ``signoff/pending``.
      - Risks pd_pm and buffer_pm
      - The crossings include ss with best-speed passives and ff with
        worst-speed passives.
-     - *Later*: bufac, pdac, bufstep and a slice transient at the crossings.
+     - ``make crossings`` runs bufac, bufstep, pdac, cmpr, sliceop and
+       slicepk at the four crossings (``signoff/crossings.toml``), and its
+       table is committed in ``doc/crossings.md``.
    * - R10
      - A swapped address pair leaves the latency row unchanged.
      - Breaks sign-off
-     - The fault is declared against the all_flags row.
-     - *Later*: the fault entry itself.
+     - The fault is aimed at the latency bench's own address row (R18),
+       because all_flags takes a whole-circuit run at every corner.
+     - The fault entry addr_swap.
    * - R11
      - A configuration of kind models runs no DRC, LVS or extraction.
      - Contradicts the specification
      - A configuration of kind analog for the drawn slice, with its own
        locked limits.
-     - *Later*: ``signoff run signoff/slice.toml``.
+     - ``signoff run signoff/slice.toml`` in CI: DRC, LVS, extraction,
+       the slicepk row, and the planted fault that removes the substrate
+       tie, caught by the own LU.b script.
    * - R12
      - An unreset pointer or one that updates on the releasing edge can
        race the mask.
      - Risks all_flags
      - RST sets every pointer, and the pointer updates when the served
        side's grant falls.
-     - The ``allflags`` bench starts from reset. The mutex bench
-       (``tools/mutex.py``) sweeps the skew of two requests through zero,
-       with a seeded noise source at zero skew.
+     - The ``allflags`` bench starts from reset. The ``mutex`` bench sweeps
+       the skew of two requests through zero, with a seeded noise source at
+       zero skew, own row mutex at every corner (R21).
    * - C1
      - A comparator still high from FLAG when CLR falls ends WAIT early, and a
        0.15 V peak read 3.1 us late triggers again on its own tail.
      - Breaks function
      - CLR forces the comparator's internal nodes to the CMP-low state.
-     - ``latereads`` bench: eight 0.15 V peaks at once with SETTLE = 7, own
-       rows late_reads and late_error.
+     - ``allflags`` bench, first part: eight 0.15 V peaks at once with
+       SETTLE = 7, own rows late_reads and late_error.
    * - C2
      - No row holds the error of a read that waited in the queue, where droop
        and input-pair coupling grow.
@@ -124,7 +131,8 @@ yet, and its part stands in ``signoff/pending``.
        the falling input no longer couples into HOLD through the pair's
        common source (1.3 mV over 10 us before). Coupling stays a budget
        term for the datasheet.
-     - ``allflags`` bench with 0.45 V peaks, own row queued_error.
+     - ``allflags`` bench, second part: eight 0.45 V peaks, own row
+       queued_error.
    * - C3
      - A model compared with a slice alone misses charge sharing, buffer
        offset and settling residue.
@@ -132,6 +140,99 @@ yet, and its part stands in ``signoff/pending``.
      - The model is to be compared with VOUT at the falling edge of SAMPLE
        from a nominal run of the slice, tree path, precharge and buffer.
      - *Later*: the model bench.
+   * - R13
+     - A channel leaves WAIT only once its input is below VBL less the
+       comparator's rising trip, about 64 mV at ff, so the 0.18 V event of
+       channel 3, 4.5 us after its 0.45 V event, falls in the dead time.
+     - Breaks readout
+     - The comparator's threshold comes from a resistor in the IN side of an
+       equal pair, so it follows the resistor corner as VBL does, and its
+       hysteresis from a steered quarter unit. VBL comes from 40 VBP units into
+       a 2.65 kOhm foot, so it stays at 0.1 V or more at every corner and its
+       source resistance is about 2.7 kOhm. The exit level is 81 mV or more.
+     - Rows readout_tt and readout: channel 3's second event at 4.5 us is
+       read at every corner. Own row dead_time (4.3 us) on the ``baseline``
+       bench. The 4.0 us event is kept there as own row early_event, a
+       listed miss in ``signoff/pending``.
+   * - R14
+     - Channel 3's second event has opened its baseline switch before
+       channel 5 is cleared, so the readout bench cannot see a baseline kick.
+     - Makes the R1 test empty
+     - A bench of its own clears a 0.45 V channel 100 to 300 ns before a
+       0.15 V event on a channel in IDLE, and again as a channel leaves WAIT.
+     - ``baseline`` bench: own rows baseline_error (15 mV), baseline_missed
+       (0) and vbl_shift (5 mV), at every corner.
+   * - R15
+     - The headroom and comparator figures come from no configured bench,
+       and the comparator's random offset spreads its rising trip past
+       35 mV at three sigma.
+     - Risks peak_error and mismatch
+     - The operating points and the comparator are benches of the
+       configuration. The comparator pair is 5u/0.5u on both sides.
+     - ``sliceop``: own rows ota_margin, cmpr_margin and buffer_margin
+       (0.46 V). ``cmpr``: own rows cmpr_trips (10 to 35 mV),
+       cmpr_hysteresis (3 mV) and cmpr_delay (100 ns). ``cmprmc``: own row
+       cmpr_trips_mismatch over 40 samples at ss.
+   * - R16
+     - pdac drives the OTA and hold stage, never the slice, and stops at a
+       tenth of the steepest tracking current, where near a 0.45 V peak the
+       replica's pole meets the crossover.
+     - Risks pd_pm and peak_error
+     - The OTA's feedback input is the slice pin FB, strapped to HOLD one
+       level up, so the loop is broken on the slice. The crossing at ss with
+       best-speed passives gave 40.1 degrees at a thirtieth of the current,
+       so the replica now has two fingers of the four (note on the peak
+       detector loop near the peak).
+     - Row pd_pm on the ``pdac`` bench: four tracking currents (6.1, 0.61,
+       0.2 and 0.061 uA) and inputs of 0.15, 0.3 and 0.45 V, at every
+       corner and at the crossings.
+   * - R17
+     - bufac and bufstep load the buffer with a cap_cmim that follows the
+       corner, bufstep never steps to 0.46 V, and the mismatch bench's path
+       is lighter than the tree's.
+     - Risks settling, buffer_pm and mismatch
+     - bufac and bufstep drive a fixed 2 pF and bufstep steps to 0.46 V
+       and back. slicemc's path carries the tree's wires, the open switch of
+       channel 3 and the other half of the tree behind its upper switch, and
+       reads each channel after its flag.
+     - Rows settling, buffer_pm and mismatch.
+   * - R18
+     - The latency bench judges no address, and a swapped bit voids
+       measures instead of failing a figure.
+     - Breaks a planted fault
+     - latency reads its edges from a uniform grid and counts lone flags
+       whose settled code or VALID is wrong. A missing edge counts, and voids
+       nothing.
+     - Own row address. The planted fault addr_swap (two address bits
+       swapped in addrenc) is aimed at it.
+   * - R19
+     - The read parser accepts a table that stops early, misses an applied
+       peak, or has an address that differs from the grant.
+     - Risks every whole-circuit row
+     - The parser reads the deck, fails on a table that stops early or on
+       an applied peak that is missing, counts a read whose address differs
+       from the high leaf grant, and matches a read to the pending peak
+       nearest its value.
+     - pytest cases from cut and edited tables in ``tests/cases/``.
+   * - R20
+     - The signoff run took about 19,600 CPU-seconds, about 164 minutes on
+       two cores.
+     - Blocks every landing
+     - The sequencer's clock comes from ``d_osc``, the whole-circuit decks
+       run at the default chgtol with a 1 ns step, the mismatch bench at
+       1 fC with a 1 ns step, the late-read and all-flags cases share one
+       deck, and latency runs at reltol 1e-3.
+     - ``.ci/run`` prints its CPU time. The note on simulation cost holds
+       each change's runs before and after, and the README each bench's
+       CPU time.
+   * - R21
+     - The mutex bench is a runner of its own, run twice, at tt only, and
+       no row holds it.
+     - Weakens all_flags
+     - The skew sweep is a command bench of the configuration at every
+       corner. Its measurement functions are in the ``suktree`` package, and
+       the runner of its own is gone.
+     - Own row mutex at every corner, and pytest cases of its checks.
 
 2 Lesser findings
 =================
