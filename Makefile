@@ -14,9 +14,9 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl layout rules picture test pytest signoff readout crossings clean
+.PHONY: all netlists rtl layout extract rules picture test pytest signoff readout crossings clean
 
-all: netlists rtl layout
+all: netlists rtl layout extract
 
 netlists: $(NETLISTS)
 
@@ -47,6 +47,17 @@ $(LAYOUT): layout/slice.tcl tools/gds_marks.py
 	@! grep -i 'error' $(@D)/magic.log || (rm -f $@; false)
 	@test -s $@ || (echo "$@: Magic wrote no GDS" >&2; false)
 	$(KLAYOUT) tools/gds_marks.py $@
+
+# Extracted slice for the whole-circuit decks: the matched netlist from
+# signoff, with the fingers of each device merged into one
+EXTRACTED := $(BUILD)/extracted/slice.spice
+MERGED    := $(BUILD)/extracted/slice.merged.spice
+
+extract: $(MERGED)
+
+$(MERGED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
+	signoff extract signoff/slice.toml slice
+	$(PYTHON) tools/merge_fingers.py $(EXTRACTED) $@
 
 # Picture of the drawn slice for the documents, committed with its generator
 picture: $(LAYOUT)
