@@ -19,7 +19,10 @@ bsrc7 src7 0 v = 0.25*((time-7.3u)/1u)*exp(1-(time-7.3u)/1u)*(time>7.3u)
 xseq vddd 0 valid addr2 addr1 addr0 0 vddd vddd
 + connect pre sample rst clr0 clr1 clr2 clr3 clr4 clr5 clr6 clr7 harness
 
-.option method=gear reltol=1e-4
+* KLU solves the matrix of the whole circuit about 7% faster than the
+* default solver, with the same iterations. It breaks .noise, which no
+* whole-circuit deck runs.
+.option method=gear reltol=1e-4 klu
 .tran 0.5n 11.6u 0 1n
 
 .control
