@@ -221,7 +221,9 @@ yet, and its part stands in ``signoff/pending``.
      - The sequencer's clock comes from ``d_osc``, the whole-circuit decks
        run at the default chgtol with a 1 ns step, the mismatch bench at
        1 fC with a 1 ns step, the late-read and all-flags cases share one
-       deck, and latency runs at reltol 1e-3.
+       deck, latency runs at reltol 1e-3, the whole-circuit decks use KLU,
+       and the extracted slice reaches them with the fingers of each device
+       merged (113 devices into 44).
      - ``.ci/run`` prints its CPU time. The note on simulation cost holds
        each change's runs before and after, and the README each bench's
        CPU time.
