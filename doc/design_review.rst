@@ -147,9 +147,13 @@ yet, and its part stands in ``signoff/pending``.
      - Breaks readout
      - The comparator's threshold comes from a resistor in the IN side of an
        equal pair, so it follows the resistor corner as VBL does, and its
-       hysteresis from a steered quarter unit. VBL comes from 40 VBP units into
-       a 2.65 kOhm foot, so it stays at 0.1 V or more at every corner and its
-       source resistance is about 2.7 kOhm. The exit level is 81 mV or more.
+       hysteresis from a steered twelfth of the tail current. VBL comes from
+       40 VBP units into a 2.65 kOhm foot, so it stays at 0.1 V or more at
+       every corner and its source resistance is about 2.7 kOhm. The exit
+       level is 78 mV or more. The drawn comparator switched about 80 ns
+       later than the schematic on a pulse's tail, so its tail has 5 units
+       and its output followers an L of 1.5 um (see the note on the drawn
+       comparator's delay).
      - Rows readout_tt and readout: channel 3's second event at 4.5 us is
        read at every corner. Own row dead_time (4.3 us) on the ``baseline``
        bench. The 4.0 us event is kept there as own row early_event, a

@@ -247,7 +247,7 @@ device xl2 nmos 0.5 3 12 21.5 $yN4 Ch4 Ch3 \
     {VSS B VSS B VSS B VSS A VSS A VSS A VSS} \
     {B A B A B A B A B A B A}
 # output followers MO and MOB, clear switches, inverters
-device xmo nmos 0.75 3 2 46.6 $yN3 Ch3 Ch2 {X VSS PD} {A B}
+device xmo nmos 0.75 1.5 2 46.6 $yN3 Ch3 Ch2 {X VSS PD} {A B}
 device xfx nmos 0.5 0.13 2 51.8 $yN3 Ch3 Ch2 {B VSS X} {CLR -}
 device xi1n nmos 0.3 0.13 1 45.0 $yN4 Ch4 Ch3 {XB VSS} {X}
 device xi2n nmos 0.5 0.13 1 46.6 $yN4 Ch4 Ch3 {CMP VSS} {XB}
@@ -265,17 +265,19 @@ device xp1b pmos 0.5 0.5 5 20.0 $yP2 Ch6 Ch5 {TAILC A TAILC A TAILC A} {HOLD HOL
 device xht pmos 0.5 0.13 1 23.6 $yP2 Ch6 Ch5 {TAILC HS} {CMP}
 device xhs pmos 0.5 0.13 1 25.0 $yP2 Ch6 Ch5 {S2 HS} {XB}
 # tail, hysteresis source, output stage with its diode, inverters
-device xct pmos 4 1 3 31.0 $yP2 Ch6 Ch5 {TAILC VDD TAILC VDD} {VBP VBP VBP}
-device xmh pmos 1 1 1 35.0 $yP2 Ch6 Ch5 {HS VDD} {VBP}
+device xct pmos 4 1 5 32.0 $yP2 Ch6 Ch5 {TAILC VDD TAILC VDD TAILC VDD} {VBP VBP VBP VBP VBP}
+device xmh pmos 1.67 1 1 37.2 $yP2 Ch6 Ch5 {HS VDD} {VBP}
 device xpo pmos 2 1 2 45.0 $yP2 Ch6 Ch5 {X VDD PD} {PD PD}
 device xi1p pmos 0.5 0.13 1 48.0 $yP2 Ch6 Ch5 {XB VDD} {X}
 device xi2p pmos 1 0.13 1 49.6 $yP2 Ch6 Ch5 {CMP VDD} {XB}
 
 # Threshold resistor RT, rppd across the top, its ends down to Ch6
-set xRt 13.505
-place xrt rppd $xRt $yRt {w 0.5 l 22 bar 0 guard 0} 90
-stub [expr {$xRt - 11.24}] $yRt Ch6:l:TAILC
-stub [expr {$xRt + 11.24}] $yRt Ch6:l:S2
+# Its contacts land on a TAILC strip of M1 and an S2 strip of M2, which
+# sets its length: 13.16 um
+set xRt 9.0
+place xrt rppd $xRt $yRt {w 0.5 l 13.16 bar 0 guard 0} 90
+stub [expr {$xRt - 6.82}] $yRt Ch6:l:TAILC
+stub [expr {$xRt + 6.82}] $yRt Ch6:l:S2
 
 # ---------------------------------------------------------- baseline resistor
 # rhigh, about 92 kOhm, along the right edge from BLR in Ch1 up to HOLD in Ch5

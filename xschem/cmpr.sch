@@ -8,25 +8,28 @@ K {}
 V {}
 S {}
 E {}
-T {Tail, 3 VBP units for 3 uA, for a delay
-under 80 ns with the large loads} -80 -520 0 0 0.2 0.2 {}
+T {Tail, 5 VBP units for 5 uA: the drawn latch
+nodes carry 35 fF more, and 3 uA switched
+80 ns too late on the tail of a pulse} -80 -520 0 0 0.2 0.2 {}
 T {Equal pair in weak inversion, bulk on its common
 source. 2.5 um2 each: the HOLD side couples the
 common source into HOLD, so it stays small} -300 -350 0 0 0.2 0.2 {}
 T {RT sets the threshold: the IN side sees about
 half the tail current across it, so the trips
-follow the rppd corner as VBL does} 260 -350 0 0 0.2 0.2 {}
-T {MH steers a quarter unit into the tail while CMP
-is low, and around RT into S2 while CMP is high.
-The hysteresis is its current times RT} 260 -700 0 0 0.2 0.2 {}
+follow the rppd corner as VBL does. L scales
+with 1/tail current to keep the trips} 260 -350 0 0 0.2 0.2 {}
+T {MH steers a twelfth of the tail current into the
+tail while CMP is low, and around RT into S2 while
+CMP is high. The hysteresis is its current times RT} 260 -700 0 0 0.2 0.2 {}
 T {Diode loads, 9 um2 each for matching,
 kept to L 3 um for the delay} -560 200 0 0 0.2 0.2 {}
 T {Cross-coupled, equal to the diodes, so
 the latch adds gain and no hysteresis of
 its own, which collapsed at ff} 60 200 0 0 0.2 0.2 {}
 T {Output stage compares the two diode currents
-at a quarter scale, so X follows the latch state
-and not the input balance} 640 200 0 0 0.2 0.2 {}
+at half scale, so X follows the latch state and
+not the input balance. L 1.5 um so that X, with
+its drawn wiring, moves fast on little gate area} 640 200 0 0 0.2 0.2 {}
 T {CLR grounds B and X, the CMP-low state,
 which the latch keeps after CLR falls} -760 -120 0 0 0.2 0.2 {}
 T {Output buffer, near minimum size} 920 -200 0 0 0.2 0.2 {}
@@ -37,7 +40,7 @@ C {ipin.sym} -880 -520 0 0 {name=p4 lab=INN}
 C {ipin.sym} -880 -480 0 0 {name=p5 lab=VBP}
 C {ipin.sym} -880 -440 0 0 {name=p6 lab=CLR}
 C {opin.sym} -880 -400 0 0 {name=p7 lab=OUT}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=1u w=12u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -400 0 0 {name=MT l=1u w=20u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -430 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 -400 0 0 {name=l2 lab=VBP}
 C {lab_pin.sym} 20 -370 0 1 {name=l3 lab=TAIL}
@@ -72,7 +75,7 @@ C {lab_pin.sym} 420 70 0 1 {name=l25 lab=B}
 C {lab_pin.sym} 380 100 0 0 {name=l26 lab=B}
 C {lab_pin.sym} 420 130 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 420 100 0 1 {name=l28 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MO l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 100 0 0 {name=MO l=1.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 70 0 1 {name=l29 lab=X}
 C {lab_pin.sym} 680 100 0 0 {name=l30 lab=A}
 C {lab_pin.sym} 720 130 0 1 {name=l31 lab=VSS}
@@ -112,7 +115,7 @@ C {lab_pin.sym} 1220 -130 0 1 {name=l57 lab=OUT}
 C {lab_pin.sym} 1180 -100 0 0 {name=l58 lab=XB}
 C {lab_pin.sym} 1220 -70 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1220 -100 0 1 {name=l60 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MOB l=3u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 100 0 0 {name=MOB l=1.5u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 70 0 1 {name=l61 lab=PD}
 C {lab_pin.sym} 880 100 0 0 {name=l62 lab=B}
 C {lab_pin.sym} 920 130 0 1 {name=l63 lab=VSS}
@@ -122,10 +125,10 @@ C {lab_pin.sym} 920 -430 0 1 {name=l65 lab=VDD}
 C {lab_pin.sym} 880 -400 0 0 {name=l66 lab=PD}
 C {lab_pin.sym} 920 -370 0 1 {name=l67 lab=PD}
 C {lab_pin.sym} 920 -400 0 1 {name=l68 lab=VDD}
-C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RT w=0.5e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RT w=0.5e-6 l=13.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -530 0 1 {name=l69 lab=TAIL}
 C {lab_pin.sym} 400 -470 0 1 {name=l70 lab=S2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MH l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MH l=1u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -830 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 280 -800 0 0 {name=l72 lab=VBP}
 C {lab_pin.sym} 320 -770 0 1 {name=l73 lab=HS}

@@ -18,7 +18,7 @@ VBL is set to 0.1 V at ff, where rppd is lowest, which makes it 0.11 V at tt
 and 0.118 V at ss. The comparator's threshold now comes from a resistor in the
 source of its IN device, so it falls at ff with VBL instead of rising. The
 rising trip at HOLD = 0.1 V is 21.4 mV at ff, 22.6 mV at tt and 24.1 mV at ss
-(`cmpr` bench), and the exit level at ff is about 81 mV, 6 mV above the 75 mV
+(`cmpr` bench), and the exit level at ff was about 81 mV, 6 mV above the 75 mV
 that 80 ns of switching would need, which covers the slower switching on the
 tail.
 
@@ -27,3 +27,7 @@ to the fall of WAIT, with two other channels cleared within 0.3 us before the
 exit: 4.184 us at tt, 4.152 us at ss and 4.264 us at ff (schematic), against
 4.3 us. The trigger level, the input that starts tracking, rises with VBL to
 VBL less the falling trip, about 85 mV at ff and 98 mV at ss.
+
+On the extracted slice this fix was not enough: the drawn comparator switched
+later and the dead time at ff came to 4.337 us, which the note on the drawn
+comparator's delay takes up.
