@@ -147,7 +147,7 @@ yet, and its part stands in ``signoff/pending``.
      - Breaks readout
      - The comparator's threshold comes from a resistor in the IN side of an
        equal pair, so it follows the resistor corner as VBL does, and its
-       hysteresis from a steered twelfth of the tail current. VBL comes from
+       hysteresis from a steered tenth of the tail current. VBL comes from
        40 VBP units into a 2.65 kOhm foot, so it stays at 0.1 V or more at
        every corner and its source resistance is about 2.7 kOhm. The exit
        level is 78 mV or more. The drawn comparator switched about 80 ns

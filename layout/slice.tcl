@@ -266,7 +266,7 @@ device xht pmos 0.5 0.13 1 23.6 $yP2 Ch6 Ch5 {TAILC HS} {CMP}
 device xhs pmos 0.5 0.13 1 25.0 $yP2 Ch6 Ch5 {S2 HS} {XB}
 # tail, hysteresis source, output stage with its diode, inverters
 device xct pmos 4 1 5 32.0 $yP2 Ch6 Ch5 {TAILC VDD TAILC VDD TAILC VDD} {VBP VBP VBP VBP VBP}
-device xmh pmos 1.67 1 1 37.2 $yP2 Ch6 Ch5 {HS VDD} {VBP}
+device xmh pmos 2 1 1 37.2 $yP2 Ch6 Ch5 {HS VDD} {VBP}
 device xpo pmos 2 1 2 45.0 $yP2 Ch6 Ch5 {X VDD PD} {PD PD}
 device xi1p pmos 0.5 0.13 1 48.0 $yP2 Ch6 Ch5 {XB VDD} {X}
 device xi2p pmos 1 0.13 1 49.6 $yP2 Ch6 Ch5 {CMP VDD} {XB}

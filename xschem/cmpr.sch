@@ -18,9 +18,9 @@ T {RT sets the threshold: the IN side sees about
 half the tail current across it, so the trips
 follow the rppd corner as VBL does. L scales
 with 1/tail current to keep the trips} 260 -350 0 0 0.2 0.2 {}
-T {MH steers a twelfth of the tail current into the
-tail while CMP is low, and around RT into S2 while
-CMP is high. The hysteresis is its current times RT} 260 -700 0 0 0.2 0.2 {}
+T {MH steers half a unit, a tenth of the tail current,
+into the tail while CMP is low, and around RT into S2
+while CMP is high. The hysteresis is its current times RT} 260 -700 0 0 0.2 0.2 {}
 T {Diode loads, 9 um2 each for matching,
 kept to L 3 um for the delay} -560 200 0 0 0.2 0.2 {}
 T {Cross-coupled, equal to the diodes, so
@@ -128,7 +128,7 @@ C {lab_pin.sym} 920 -400 0 1 {name=l68 lab=VDD}
 C {sg13g2_pr/rppd.sym} 400 -500 0 0 {name=RT w=0.5e-6 l=13.16e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -530 0 1 {name=l69 lab=TAIL}
 C {lab_pin.sym} 400 -470 0 1 {name=l70 lab=S2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MH l=1u w=1.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -800 0 0 {name=MH l=1u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -830 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 280 -800 0 0 {name=l72 lab=VBP}
 C {lab_pin.sym} 320 -770 0 1 {name=l73 lab=HS}

@@ -41,17 +41,21 @@ current and the delay falls only with the square root of the current. With
 ## 3 Fix
 
 The tail has 5 VBP units (5 uA), RT is 13.16 um, so that its contacts land on a
-TAILC and an S2 strip as before, MH is 1.67u/1u to keep the hysteresis at a
-twelfth of the tail current times RT, and the output followers MO and MOB have
+TAILC and an S2 strip as before, MH is 2u/1u, a tenth of the tail current, so
+that the hysteresis times RT stays at 3.75 mV or more at the crossings of the
+corners (with 1.67u, a twelfth as before, it came to 3.0 mV at ss_fastpass),
+and the output followers MO and MOB have
 an L of 1.5 um, which doubles their current and halves their gate area on A
-and B. Drawn and extracted again (DRC and LVS pass), the ramp deck gives
-131 ns, and `signoff sim signoff/suktree.toml baseline` on the extracted slice
-gives dead times of 4.203, 4.177 and 4.276 us at tt, ss and ff with no read
-missed. The static trips are unchanged, the `cmpr` delay at 10 mV overdrive
-is 55.5, 57.6 and 52.7 ns, the trips over 40 samples at ss lie between 12.4
-and 31.4 mV, and the comparator's input-range margin at ss is 0.490 V.
+and B. Drawn and extracted again (DRC and LVS pass), the ramp deck gives 130 ns
+after the static rising trip, which is now 23.1, 24.5 and 21.7 mV at tt, ss
+and ff. On the extracted slice, `signoff sim signoff/suktree.toml baseline`
+gives dead times of 4.207, 4.182 and 4.280 us at tt, ss and ff with no read
+missed. The `cmpr` bench gives delays at 10 mV overdrive of 55.6, 57.7 and
+53.0 ns and a hysteresis of 4.0 mV or more, `cmprmc` gives trips between 11.9
+and 31.6 mV over 40 samples at ss, and `sliceop` gives the comparator an
+input-range margin of 0.489 V at ss.
 
-The comparator now draws 5.6 uA with CMP low and 7.5 uA with CMP high at tt
+The comparator now draws 5.7 uA with CMP low and 7.6 uA with CMP high at tt
 (an operating point of the `cmpr` cell alone), against 3.3 and 4.2 uA before.
-The 80 ns of the plan on the tail of a pulse is still not reached; the
-dead time row holds.
+The 80 ns of the plan on the tail of a pulse is still not reached; the dead
+time row holds.
