@@ -97,10 +97,10 @@ xmsp7 l3 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
 xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
 
-* chgtol of 1 fC holds the chctl latches (the same holds as at 0.1 fC).
-* Trapezoidal integration with a 2 ns step gives the same errors as gear
-* with 1 ns, within 0.003 mV, in 40% less time; this deck has no co-simulation
-.option method=trap reltol=1e-4 chgtol=1e-15
+* chgtol of 1 fC holds the chctl latches (the same holds as at 0.1 fC), and
+* a 2 ns step gives the same errors as 1 ns; this deck has no co-simulation.
+* Trapezoidal integration stopped 3 of 40 samples at ss, so it stays gear.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .tran 0.5n 3.2u 0 2n
 
 .control

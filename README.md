@@ -24,123 +24,177 @@ IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BU
 
 ## 1 Status
 
-This is the first cut: every block exists as transistors, the whole circuit
-reads events at the typical corner with the sequencer in the loop, and every
-row of the specification has a bench or a line in `signoff/pending`. Corners
-and mismatch are not closed, nothing is drawn, and the model, the sequencer's
-own benches and flow, the planted faults and the datasheet are not built yet.
+Every block is transistors, and the channel slice is drawn: DRC clean, LVS
+matched and extracted with its capacitances. Every whole-circuit bench, the
+mismatch bench and the loop bench run the extracted slice; the bias, channel
+controller, mutex tree, switches, precharge and buffer are schematics. Every
+locked row with a bench is met at tt, ss and ff in the CI run below, and the
+mismatch row over 40 samples at ss. Not built yet: the Python model and its
+bench, the sequencer's own benches and flow script, two planted faults and
+the datasheet. They and the plan's design targets that are not reached stand
+in `signoff/pending`, which CI prints.
+
+RESULTS_STATUS
 
 ## 2 Results
 
-The table below holds every row of the signoff configuration with its figure
-at each corner, from `bash .ci/run` on a clean clone (`signoff run
-signoff/suktree.toml` in whole). Its last line was `SIGNOFF OPEN`: every item
-that failed is on the pending list, so the IP is not signed off. An earlier
-run of the same benches gave the same figures. All figures come from schematics (junction areas
-from the kit wrappers, estimated wire loads), none from an extracted layout or
-the model. The rows marked own are the project's, beside the specification's.
+The table below holds every row of the signoff configurations at each
+corner, from the `.ci/run` on a clean clone described in section 7; the
+mismatch row comes from the run named under it. "Extracted" marks the rows
+whose bench runs the drawn slice as extracted by `make extract` (with the
+other blocks as schematics), "schematic" those whose bench holds no slice.
+Where a row has several cases, the worst is given. No figure comes from the
+model, which is not built yet. The rows marked own are the project's, beside
+the specification's.
 
-| Row | Limit | tt | ss | ff |
-|---|---|---|---|---|
-| readout_tt (faults) | 0 | 0 | | |
-| readout (faults) | 0 | 0 | 0 | 1, pending |
-| all_flags (errors) | 0 | 0 | 0 | 0 |
-| latency | 6 ns, at ss | | 2.05 ns | |
-| peak_error (schematic) | 15 mV | 3.07 mV | 3.23 mV | 3.81 mV |
-| mismatch, 40 samples | 25 mV, at ss | | 8.24 mV | |
-| settling (up, down) | 60 ns | 39.0, 45.1 ns | 45.4, 47.8 ns | 33.3, 43.5 ns |
-| buffer_pm (worst of 0.1, 0.3, 0.46 V in) | 60 deg | 72.5 deg | 69.6 deg | 71.0 deg |
-| pd_pm (full, a tenth of the tracking current) | 45 deg | 63.8, 53.0 deg | 66.3, 56.1 deg | 60.9, 50.3 deg |
-| power | 400 uW, at tt | 262.9 uW | | |
-| model_agree | 3 mV | not built | not built | not built |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | not built | | |
-| droop (stretch) | 1 mV, at ff | | | 0.46 mV |
-| chctl_states (own) | 0 | 0 | 0 | 0 |
-| queued_error (own) | 15 mV | 2.33 mV | 1.73 mV | 3.16 mV |
-| late_reads (own) | 0 | 0 | 0 | 0 |
-| late_error (own) | 15 mV | 3.11 mV | 3.28 mV | 3.87 mV |
+| Row | Limit | Netlist | tt | ss | ff |
+|---|---|---|---|---|---|
+| readout_tt (faults) | 0 | extracted | 0 | | |
+| readout (faults) | 0 | extracted | 0 | 0 | 0 |
+| all_flags (errors) | 0 | extracted | 0 | 0 | 0 |
+| latency | 6 ns, at ss | schematic | | 2.109 ns | |
+| peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.347 mV |
+| slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.047 mV | 2.734 mV | 3.476 mV |
+| mismatch, 40 samples | 25 mV, at ss | extracted | | MISMATCH_FIGURE | |
+| settling (steps into 2 pF) | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns |
+| buffer_pm | 60 deg | schematic | 72.5 deg | 71.0 deg | 69.0 deg |
+| pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.5 deg | 55.6 deg | 61.5 deg |
+| power | 400 uW, at tt | extracted | 344.7 uW | | |
+| droop (stretch) | 1 mV, at ff | extracted | | | 0.860 mV |
+| model_agree | 3 mV | | not built | not built | not built |
+| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | | not built | | |
+| chctl_states (own) | 0 | schematic | 0 | 0 | 0 |
+| queued_error (own) | 15 mV | extracted | 3.616 mV | 2.905 mV | 4.067 mV |
+| late_reads (own) | 0 | extracted | 0 | 0 | 0 |
+| late_error (own) | 15 mV | extracted | 2.788 mV | 3.007 mV | 3.423 mV |
+| mutex (own, 28 skews) | 0 | schematic | 0 | 0 | 0 |
+| address (own, lone flags settling on a wrong code) | 0 | schematic | 0 | 0 | 0 |
+| cmpr_trips (own) | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV |
+| cmpr_trips_mismatch (own, 40 samples) | 10 to 35 mV, at ss | schematic | | 11.9 to 31.6 mV | |
+| cmpr_hysteresis (own) | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV |
+| cmpr_delay (own, 10 mV overdrive) | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns |
+| baseline_error (own) | 15 mV | extracted | 2.864 mV | 2.876 mV | 3.900 mV |
+| baseline_missed (own) | 0 | extracted | 0 | 0 | 0 |
+| dead_time (own) | 4.3 us | extracted | 4.207 us | 4.182 us | 4.280 us |
+| vbl_shift (own) | 5 mV | extracted | 2.22 mV | 1.71 mV | 2.82 mV |
+| early_event (own, listed miss) | 0 | extracted | 1, pending | 1, pending | 1, pending |
+| ota_margin (own) | 0.46 V | extracted | 0.629 V | 0.523 V | 0.576 V |
+| cmpr_margin (own) | 0.46 V | extracted | 0.642 V | 0.489 V | 0.833 V |
+| buffer_margin (own) | 0.46 V | extracted | 0.730 V | 0.548 V | 0.937 V |
+| idle_error (own) | 15 mV, at ff | extracted | | | 4.215 mV |
 
-The readout at ff misses the second event of channel 3, which comes 4.5 us
-after its 0.45 V event. At ff that channel leaves WAIT, where the tail of the
-first pulse must fall below VBL less the comparator threshold, only about
-4.5 us after the first event, so the second arrives while the channel still
-rejects its own tail. The dead time after a 0.45 V event is therefore 4.3 us
-at tt and about 4.5 us at ff. The lone-request latency is held at ss only, and
-power at tt only, as the specification gives them.
+The lone-request latency and the mismatch are held at ss only, power at tt
+only and droop at ff only, as the specification gives them. early_event is a
+listed miss: a 0.18 V event 4.0 us after a 0.45 V event on the same channel
+falls in that channel's dead time (4.18 to 4.28 us) and is lost, as the tail
+rejection intends; the readout bench's second event at 4.5 us is read at every
+corner. slice_peak_error is open with a `tool:` reason: signoff counts it as
+met only on the schematic, since its deck holds schematic blocks beside the
+drawn slice, and its `slice_peak_error/schematic` item, which runs the
+extracted slice, stands in. The four crossings of the corners (`make
+crossings`, outside CI) are tabled in `doc/crossings.md`.
 
-## 3 Operating points
+## 3 The drawn slice
 
-The amplifiers were biased from the bias cell with 10 uA of IREF. The
-headroom is VDD less the tail's saturation voltage less the input pair's
-source-gate voltage at the highest input (0.45 V, 0.46 V for the buffer), and
-must be at least 0.46 V at ss. All figures are from schematics. The buffer and
-bias figures come from the `biasop` bench (`signoff sim signoff/suktree.toml
-biasop --corner tt`, and `ss`), which is in the configuration but backs no
-row. The peak detector and comparator figures come from operating-point decks
-of the slice run while it was designed, which are not committed.
+![Layout of the slice](doc/slice-layout.png)
 
-| Amplifier | Current at tt | Current at ss | Headroom at tt | Headroom at ss |
-|---|---|---|---|---|
-| Peak detector OTA (tail) | 4.00 uA | 3.86 uA | 0.729 V | 0.557 V |
-| Peak detector OTA (whole, at balance) | about 9 uA | | | |
-| Comparator (tail) | 1.99 uA | 1.90 uA | 0.682 V | 0.507 V |
-| Buffer (tail / whole) | 16.3 uA / 93.5 uA | 15.7 uA / 90.5 uA | 0.730 V | 0.548 V |
-| Bias (with IREF and ladder) | 30.5 uA | 30.2 uA | | |
+`layout/slice.tcl` draws the slice in Magic from the kit's device generators,
+with no router: device rows with Metal2 stubs up into Metal3 channel tracks
+and Metal4 risers between them. The OTA pair is in common centroid in its own
+n-well tied to its common source, the comparator pair in common centroid in a
+well on its own common source, the 5 pF MIM lies over all devices with its
+bottom plate on VSS, and VDD, VSS, VBP, VBN and VBL run across the cell on
+Metal3 so that slices abut. The cell is 60 um wide and 3,819.3 um2 (signoff's
+figure `slice.area_um2`), against 4,000 um2. Besides signoff's DRC and LVS,
+`make rules` runs two own checks on the GDS: the distance of every active area
+from a substrate or well tie (LU.b) and the spacing of wide metal, both with
+no violation; the planted fault `no_substrate_tie` removes the substrate tie
+in a copy and is caught by the first.
 
-The OTA draws about 9 uA against the 4 uA planned, because its cascoded
-mirrors and the replica branch cost current, and the buffer draws about 93 uA
-against 80 uA, because its output sink must discharge the 2 pF faster than the
-first stage slews. The power row holds with both. VBL and VMID come from a
-ladder whose source resistance is 9.6 kOhm, so a channel returning to the
-baseline moves VBL by up to about 10 mV, against the 5 mV that the plan
-expects. That item is open in `signoff/pending`.
+Extracted capacitance of the slice's nodes to everything else, summed from
+`build/extracted/slice.merged.spice` (typical corner of the extraction):
+HOLD 56.9 fF, IN 23.0 fF, OUT 7.4 fF, FB 12.6 fF, the OTA output 23.4 fF, CMP
+22.6 fF and the comparator's latch nodes 58.6 and 59.9 fF.
 
-## 4 Use
+The C_path tally is the capacitance that shares charge with the hold
+capacitor during a read: the granted path from the leaf pair node L0 through
+M0 to BUS, with both drawn slices of the pair on L0. It comes from the `cpath`
+bench of `signoff/slice.toml` (`signoff sim signoff/slice.toml cpath --corner
+C`), an AC probe at 1 MHz with L0 at the precharge level, with the extracted
+slice and schematic switches, precharge and buffer. It stays under the 100 fF
+of the plan at every corner, so C_hold stays at 5 pF.
 
-The required tools are installed with the machine image: ngspice 45, xschem,
-Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line is
-`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed
-is on the pending list. The two commands below do all the set-up on a fresh
-machine.
+| Part of C_path | tt | ss | ff |
+|---|---|---|---|
+| OUT of one slice, its extracted leaf-switch terminal | 8.42 fF | 8.45 fF | 8.39 fF |
+| Two slices on L0 | 16.8 fF | 16.9 fF | 16.8 fF |
+| Estimated wires on L0, M0 and BUS (10, 15 and 15 fF) | 40.0 fF | 40.0 fF | 40.0 fF |
+| Switches, precharge and buffer input (the remainder) | 35.5 fF | 38.7 fF | 32.0 fF |
+| C_path | 92.3 fF | 95.6 fF | 88.8 fF |
+
+## 4 Operating points
+
+The amplifiers are biased from the bias cell with 10 uA of IREF. The
+input-range margin is VDD less the tail's saturation voltage less the input
+pair's source-gate voltage at the highest input (0.45 V, 0.46 V for the
+buffer), and must be at least 0.46 V at ss (rows ota_margin, cmpr_margin and
+buffer_margin of the `sliceop` bench, in the table above). The bias figures
+come from the `biasop` bench (`signoff sim signoff/suktree.toml biasop
+--corner tt`, and `ss`), schematic, which backs no row; the comparator's
+currents from an operating point of the `cmpr` cell alone at tt.
+
+| Figure | tt | ss |
+|---|---|---|
+| VBP, VBN | 0.800 V, 0.270 V | 0.620 V, 0.334 V |
+| VBL, VMID | 110.1 mV, 305.9 mV | 117.9 mV, 327.4 mV |
+| Bias cell, with IREF and the ladder | 61.8 uA | 60.8 uA |
+| Buffer, whole | 93.8 uA | 90.8 uA |
+| Comparator, CMP low and high | 5.7 uA, 7.6 uA | |
+| Peak detector OTA, at balance | about 9 uA | |
+
+The OTA, the comparator and the buffer draw more than the plan's 4, 3 and
+80 uA (the pending row supply-current gives the reasons); the power row holds
+with 344.7 uW at tt. VBL stays at 0.1 V or more at every corner (102 mV at
+ff), so that a channel leaves WAIT in time after a 0.45 V event, which puts
+the baseline above the plan's 0.1 V at tt and ss (pending row vbl-level).
+
+## 5 Use
+
+The required tools come with the machine image: ngspice 45, xschem, Magic,
+KLayout's Python module, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is on the pending list, and is not a sign-off. `tools/setup.sh`
+installs the packages that the build needs and checks the rest.
 
 ```
-bash tools/setup.sh && make readout     # the readout bench at tt, with its reads and errors
-bash tools/setup.sh && make test        # pytest, the mutex bench, then signoff run
+bash tools/setup.sh && make readout     # the readout bench at tt, extracted slice: its reads, errors and time
+bash tools/setup.sh && make test        # build, pytest, own layout checks, then signoff run of both configurations
+make layout extract rules picture       # draw the slice, extract it, run the own layout checks, redraw the picture
+make crossings                          # block benches at four crossings of the corners (outside CI), into doc/crossings.md
 ```
 
-`make test` is the test command that CI (`.ci/run`) calls. It runs the pytest
-tests of the measurement code, the mutex bench (`tools/mutex.py`), and
-`signoff run signoff/suktree.toml` in whole, then CI prints `signoff/pending`.
+`make test` is the test command that CI (`.ci/run`) calls: it builds the
+netlists, the sequencer, the layout and its extraction, runs the pytest
+tests, the own layout checks, then `signoff run signoff/slice.toml` and
+`signoff run signoff/suktree.toml`, and fails if either fails. CI then prints
+`signoff/pending` and its own CPU time.
 
-## 5 Files
-
-The files are laid out as follows.
+## 6 Files
 
 | Path | Contents |
 |---|---|
 | `xschem/` | Leaf cells, one block a schematic: slice, pdota, pdhold, cmpr, chctl, arbnode, tgsw, prech, addrenc, buffer, bias |
 | `spice/` | Hand-written upper levels: `tree.spice`, `suktree.spice` |
+| `layout/slice.tcl` | The slice drawn in Magic |
 | `rtl/readseq.sv` | Read sequencer |
-| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper |
-| `suktree/` | Python measurement code (reads at the falling edge of SAMPLE) |
-| `tools/` | Set-up, and the mutex bench's runner |
-| `tests/` | pytest tests; `tests/cases/` holds the inputs they read, with their generator |
-| `signoff/` | Configuration, the locked limits (a copy), and the pending list |
-| `doc/` | The design review table and the notes on design failures |
+| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper, the mutex command bench |
+| `suktree/` | Python measurement code (reads at the falling edge of SAMPLE, the mutex sweep) |
+| `tools/` | Set-up, the finger merge of the extracted slice, the own LU.b and wide-metal checks, the layout picture, the GDS marker layers |
+| `tests/` | pytest tests; `tests/cases/` holds their inputs with their generators, `tests/faults/` the planted bugs |
+| `signoff/` | Configurations, the locked limits (copies), the crossings configuration and the pending list |
+| `doc/` | Design review table, notes on design failures, the crossings table and the layout picture |
 
-## 6 Run times
+## 7 Run times
 
-The times below are wall times of single-threaded ngspice runs in that CI run,
-with eight runs sharing the eight cores, so they are close to CPU times. The
-whole `.ci/run` took 3035 s (51 minutes) of wall time on eight cores, over the
-30 minutes aimed at, because one readout run takes about 45 minutes.
-
-| Bench | tt | ss | ff |
-|---|---|---|---|
-| readout (11.6 us) | 2633 s | 2802 s | 2323 s |
-| allflags (4.8 us) | 1291 s | 1233 s | 1210 s |
-| latereads (6.8 us) | 1526 s | 1580 s | 1480 s |
-| slicemc (3.5 us), one sample | | 63 s | |
-| latency | | 206 s | |
-| mutex bench, 28 runs at tt | 93 s of CPU | | |
+RUN_TIMES

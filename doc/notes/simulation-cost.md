@@ -96,7 +96,7 @@ The worst delays moved from 1.229, 2.049 and 0.819 ns to 1.259, 2.109 and
 address. The same deck at reltol of 1e-4 with the default chgtol took 79 s at
 ss and moved the delay by 0.005 ns.
 
-## 3 Budget
+## 3 Budget before the extracted slice
 
 The CPU time of each bench after the change is given below, from single runs
 on the shared machine. The whole CI run holds every row's corners, 40
@@ -121,3 +121,86 @@ shared machine's load changed. At 9.5 ms an iteration, as the readout run at
 ss took, the whole-circuit runs would take about 4,800 s and the mismatch
 samples about 1,750 s (43.5 s each), about 8,900 s (148 min) in all, which
 leaves no room for the extracted slice. The budget is therefore still open.
+
+## 4 The extracted slice
+
+Magic extracts each finger of the drawn slice as a device of its own, 115 in
+all, and each is a PSP instance to evaluate. `tools/merge_fingers.py` joins
+the fingers of each device into one instance with the summed width and the
+number of fingers, which leaves 44 devices beside the extracted capacitors;
+`make extract` writes it and the whole-circuit, mismatch and `pdac` decks read
+it. The mismatch bench at tt, one nominal run before the comparator's tail
+grew, gave signed errors of +2.649, -0.315 and -2.918 mV with the merged
+netlist in 51 s, against +2.634, -0.325 and -2.922 mV in 88 s with Magic's.
+
+KLU (`.option klu`) was compared with the default solver on the first 1.5 us
+of the readout deck at tt: the same 6,349 iterations in 80 s against 86 s of
+analysis. The whole-circuit decks use it.
+
+With the extracted slice, the readout and all-flags decks each took about
+1,000 CPU-seconds a corner on this machine, six runs sharing its eight cores,
+which is over the 15 minutes aimed at (section 5 gives the figures).
+
+## 5 Trapezoidal integration, and the step of the mismatch bench
+
+A profile of the first 1.5 us of the readout deck at tt, from its 1,980
+accepted time points: in 11 of the 15 windows of 0.1 us the step sat at the
+1 ns limit (100 to 112 points each), and the other four, at the supply ramp
+and the first read, took 194 to 228 points each. The time step is therefore
+mostly set by the limit, and the cost by the number of PSP devices, 1,753
+in the whole circuit: 644 in the seven mutex nodes, 544 in the eight channel
+controllers, 352 in the slices, 50 in the address encoder, 84 in the
+sequencer harness and 20 in the buffer.
+
+A 2 ns step in the readout and all-flags decks, gear as before, took about
+10% less CPU, but every one of the six runs (tt, ss, ff) printed "time
+reversal in Icarus Shim VPI" and gave no reads. As the plan asks, the step
+went back to 1 ns and was not retried.
+
+Trapezoidal integration (`method=trap`) in place of gear took 17% fewer
+iterations with the same 1 ns step. The two decks, with the extracted slice
+and the 5 uA comparator before its hysteresis source grew, compared as below
+(`signoff sim signoff/suktree.toml BENCH --corner C -j 1`, six runs sharing
+eight cores, user and system time of the command):
+
+| Deck, corner | CPU, gear | CPU, trap | Reads | Largest change of an error | Largest change of a read time |
+|---|---|---|---|---|---|
+| readout, tt | 1,020 s | 805 s | the same 10 | 0.00 mV | 0.1 ns |
+| readout, ss | 1,024 s | 814 s | the same 10 | 0.01 mV | 0.1 ns |
+| readout, ff | 960 s | 792 s | the same 10 | 0.01 mV | 0.0 ns |
+| allflags, tt | 1,065 s | 780 s | the same 16 | 0.01 mV | 0.1 ns |
+| allflags, ss | 1,016 s | 794 s | the same 16 | 0.00 mV | 0.1 ns |
+| allflags, ff | 966 s | 780 s | the same 16 | 0.00 mV | 0.0 ns |
+
+The errors are printed to 0.01 mV. Power at tt, 343.79 uW, and the worst
+errors (readout 3.015, 2.989 and 3.352 mV; queued 3.607, 2.900 and 4.062 mV;
+late 2.790, 3.009 and 3.424 mV) moved by at most 0.002 mV.
+
+The mismatch bench, which has no co-simulation, was run on six samples at ss
+with gear and a 1 ns step (387 s), gear and a 2 ns step (332 s), and trap and
+a 2 ns step (231 s). The 18 signed errors of the last moved by at most
+0.003 mV from the first, and the flags' leads on their reads by at most
+0.01 ns. At tt, two samples with trap and a 2 ns step gave the same errors
+with chgtol of 1 fC (72 s) and 0.1 fC (98 s), within 0.0008 mV, so the chctl
+latches hold at 1 fC (the latch-hold case).
+
+Over all 40 samples at ss, in the CI run of that change, trap with a 2 ns
+step stopped samples 9, 13 and 36 between 0.45 and 0.93 us with "Timestep too
+small" on the nodes ina and iref, before any event. Two option sets then ran
+all 40 samples (`signoff sim signoff/suktree.toml slicemc --corner ss -j 4`,
+two such runs sharing eight cores): gear with a 2 ns step in 2,351 CPU-s, and
+trap with a 1 ns step in 2,279 s. Their 120 signed errors agree within
+0.005 mV, and with the 37 samples that ran with trap and 2 ns within
+0.008 mV; the worst is 7.45 mV (sample 25). The mismatch bench runs gear with
+a 2 ns step at 1 fC, the set whose latch-hold case at tt (same holds at 1 fC
+and 0.1 fC, within 0.0007 mV, 117 s and 163 s for two samples) was run.
+
+## 6 Measures that did not help
+
+On the same 1.5 us of the readout deck at tt: `bypass=1` left the iterations
+and time as they were, since the PSP devices are OSDI models, which ngspice
+does not bypass; `itl4` of 20 and 40 left them as they were, so no time point
+was rejected for want of Newton iterations; `trtol=15` left them as they
+were. A relative tolerance of 1e-3 on a whole-circuit deck stopped with
+"Timestep too small" at 6.9 us at tt, and KLU on the mismatch bench gained
+nothing.
