@@ -28,19 +28,25 @@ Every block is transistors, and the channel slice is drawn: DRC clean, LVS
 matched and extracted with its capacitances. Every whole-circuit bench, the
 mismatch bench and the loop bench run the extracted slice; the bias, channel
 controller, mutex tree, switches, precharge and buffer are schematics. Every
-locked row with a bench is met at tt, ss and ff in the CI run below, and the
-mismatch row over 40 samples at ss. Not built yet: the Python model and its
+locked row with a bench is met at its corners in the CI run of section 7
+(slice_peak_error with the extracted slice, but open with a `tool:` reason),
+and the mismatch row over 40 samples at ss in the run named in section 2. Not built yet: the Python model and its
 bench, the sequencer's own benches and flow script, two planted faults and
 the datasheet. They and the plan's design targets that are not reached stand
 in `signoff/pending`, which CI prints.
 
-RESULTS_STATUS
+CI (`bash .ci/run`) ends with `SIGNOFF OPEN` for both configurations: every
+item that failed is on the pending list, so the IP is not signed off. The CPU
+budget of 150 CPU-minutes for the whole CI run is not met yet (pending row
+ci-cpu-budget, section 7).
 
 ## 2 Results
 
 The table below holds every row of the signoff configurations at each
-corner, from the `.ci/run` on a clean clone described in section 7; the
-mismatch row comes from the run named under it. "Extracted" marks the rows
+corner, from the `.ci/run` of commit 69b53d1 on a clean clone (section 7).
+The mismatch row comes from `signoff sim signoff/suktree.toml slicemc
+--corner ss` with the present mismatch options (gear, 2 ns step), 40 samples,
+since that CI run's options stopped 3 of its samples. "Extracted" marks the rows
 whose bench runs the drawn slice as extracted by `make extract` (with the
 other blocks as schematics), "schematic" those whose bench holds no slice.
 Where a row has several cases, the worst is given. No figure comes from the
@@ -55,7 +61,7 @@ the specification's.
 | latency | 6 ns, at ss | schematic | | 2.109 ns | |
 | peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.347 mV |
 | slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.047 mV | 2.734 mV | 3.476 mV |
-| mismatch, 40 samples | 25 mV, at ss | extracted | | MISMATCH_FIGURE | |
+| mismatch, 40 samples | 25 mV, at ss | extracted | | 7.45 mV (sample 25) | |
 | settling (steps into 2 pF) | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns |
 | buffer_pm | 60 deg | schematic | 72.5 deg | 71.0 deg | 69.0 deg |
 | pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.5 deg | 55.6 deg | 61.5 deg |
@@ -197,4 +203,34 @@ tests, the own layout checks, then `signoff run signoff/slice.toml` and
 
 ## 7 Run times
 
-RUN_TIMES
+The whole-circuit and block figures below are ngspice's elapsed time of each
+run in the `.ci/run` of commit 69b53d1 on a clean clone, pinned to two cores
+(`taskset -c 0,1`), where signoff ran two simulations at a time, so they are
+close to CPU time; that commit differs from this one only in the mismatch
+deck's options and in documents. The rows marked (time) are user and system
+time of `signoff sim signoff/suktree.toml BENCH --corner C -j 1` under
+`/usr/bin/time`, run on this machine beside other simulations. The mismatch
+deck's figure is the 40-sample run with its present options (gear, 2 ns
+step), two such runs sharing eight cores.
+
+| Bench | tt | ss | ff |
+|---|---|---|---|
+| readout (11.6 us, whole circuit) | 781 s | 804 s | 785 s |
+| allflags (10.3 us, whole circuit) | 798 s | 834 s | 804 s |
+| slicemc, 40 samples (time) | | 2,351 s | |
+| latency | 50 s | 54 s | 37 s |
+| address fault (latency, patched) | 64 s | 56 s | 38 s |
+| mutex, 28 runs each (time) | 114 s | 108 s | 106 s |
+| baseline | 95 s | 108 s | 96 s |
+| cmprmc, 40 samples | | 198 s | |
+| idle | | | 32 s |
+| bufstep (time) | 19 s | 20 s | 23 s |
+| cmpr, sliceop, droop, bufac, pdac, chctl (time) | under 12 s each | | |
+| slicepk (slice configuration) | about 80 s each | | |
+
+That CI run took 4,381 s of wall time on two cores and 8,466 CPU-s (141
+min), with the mismatch deck at trapezoidal integration and a 2 ns step,
+which stopped 3 of its 40 samples. With the present mismatch options the
+same run would take about 9,350 CPU-s (156 min), over the 150 minutes of the
+budget; the note on simulation cost gives the measures taken and tried.
+

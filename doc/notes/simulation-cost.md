@@ -204,3 +204,20 @@ was rejected for want of Newton iterations; `trtol=15` left them as they
 were. A relative tolerance of 1e-3 on a whole-circuit deck stopped with
 "Timestep too small" at 6.9 us at tt, and KLU on the mismatch bench gained
 nothing.
+
+## 7 Budget with the extracted slice
+
+The `.ci/run` of commit 69b53d1 on a clean clone, pinned to two cores with
+`taskset -c 0,1`, ran two simulations at a time and took 4,381 s of wall time
+and 8,466 CPU-s (141 min), as its own last lines print. The six whole-circuit
+runs took 781 to 834 s each, under the 15 minutes aimed at. Its mismatch
+deck ran trap with a 2 ns step, which stopped 3 of the 40 samples (1,721 s
+for the 40). With gear and a 2 ns step, which runs all 40, the samples take
+about 1.44 times as long (332 s against 231 s for six samples, section 5),
+about 2,600 s on two cores, and the whole run about 9,350 CPU-s (156 min):
+over the 150 minutes of the budget by about 6 minutes. The budget stays open
+in `signoff/pending`.
+
+The same CI on all eight cores of this machine, with other simulations beside
+it, took longer per run: CPU time per iteration grows when every core is
+busy, which the figures of section 3 show as well.
