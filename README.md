@@ -30,7 +30,7 @@ mismatch bench and the loop bench run the extracted slice; the bias, channel
 controller, mutex tree, switches, precharge and buffer are schematics. Every
 locked row with a bench is met at its corners in the CI run of section 7
 (slice_peak_error with the extracted slice, but open with a `tool:` reason),
-and the mismatch row over 40 samples at ss in the run named in section 2. Not built yet: the Python model and its
+the mismatch row over 40 samples at ss. Not built yet: the Python model and its
 bench, the sequencer's own benches and flow script, two planted faults and
 the datasheet. They and the plan's design targets that are not reached stand
 in `signoff/pending`, which CI prints.
@@ -43,10 +43,10 @@ ci-cpu-budget, section 7).
 ## 2 Results
 
 The table below holds every row of the signoff configurations at each
-corner, from the `.ci/run` of commit 69b53d1 on a clean clone (section 7).
-The mismatch row comes from `signoff sim signoff/suktree.toml slicemc
---corner ss` with the present mismatch options (gear, 2 ns step), 40 samples,
-since that CI run's options stopped 3 of its samples. "Extracted" marks the rows
+corner, from the `.ci/run` of commit 73a2d69 on a clean clone (section 7),
+whose netlists and benches are this commit's. The `.ci/run` of commit
+69b53d1 gave the same figure for every row but the mismatch row, whose
+options there stopped 3 of its 40 samples. "Extracted" marks the rows
 whose bench runs the drawn slice as extracted by `make extract` (with the
 other blocks as schematics), "schematic" those whose bench holds no slice.
 Where a row has several cases, the worst is given. No figure comes from the
@@ -233,4 +233,10 @@ min), with the mismatch deck at trapezoidal integration and a 2 ns step,
 which stopped 3 of its 40 samples. With the present mismatch options the
 same run would take about 9,350 CPU-s (156 min), over the 150 minutes of the
 budget; the note on simulation cost gives the measures taken and tried.
+
+The `.ci/run` of commit 73a2d69 on a clean clone, on all eight cores of this
+machine beside other simulations, ended with exit 0 and `SIGNOFF OPEN` for
+both configurations, in 1,871 s of wall time and 10,901 CPU-s (181 min). With
+every core busy, each whole-circuit run took 1,189 to 1,240 s there, so that
+run's CPU time is not the two-core figure.
 

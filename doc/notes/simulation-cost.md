@@ -221,3 +221,7 @@ in `signoff/pending`.
 The same CI on all eight cores of this machine, with other simulations beside
 it, took longer per run: CPU time per iteration grows when every core is
 busy, which the figures of section 3 show as well.
+The `.ci/run` of commit 73a2d69, with the gear mismatch deck, on all eight
+cores beside other simulations: 1,871 s of wall time and 10,901 CPU-s, each
+whole-circuit run 1,189 to 1,240 s, every figure the same as in the two-core
+run and the mismatch row 7.45 mV over 40 samples.
