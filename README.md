@@ -226,7 +226,7 @@ step), two such runs sharing eight cores.
 | idle | | | 32 s |
 | bufstep (time) | 19 s | 20 s | 23 s |
 | cmpr, sliceop, droop, bufac, pdac, chctl (time) | under 12 s each | | |
-| slicepk (slice configuration) | about 80 s each | | |
+| slicepk (slice configuration; a run before the comparator change) | about 80 s each | | |
 
 That CI run took 4,381 s of wall time on two cores and 8,466 CPU-s (141
 min), with the mismatch deck at trapezoidal integration and a 2 ns step,
