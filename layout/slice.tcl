@@ -273,11 +273,12 @@ device xi2p pmos 1 0.13 1 49.6 $yP2 Ch6 Ch5 {CMP VDD} {XB}
 
 # Threshold resistor RT, rppd across the top, its ends down to Ch6
 # Its contacts land on a TAILC strip of M1 and an S2 strip of M2, which
-# sets its length: 13.16 um
+# sets its length: 13.16 um. Each contact sits 0.24 um past the body's end.
 set xRt 9.0
-place xrt rppd $xRt $yRt {w 0.5 l 13.16 bar 0 guard 0} 90
-stub [expr {$xRt - 6.82}] $yRt Ch6:l:TAILC
-stub [expr {$xRt + 6.82}] $yRt Ch6:l:S2
+set lRt 13.16
+place xrt rppd $xRt $yRt [list w 0.5 l $lRt bar 0 guard 0] 90
+stub [expr {$xRt - $lRt / 2 - 0.24}] $yRt Ch6:l:TAILC
+stub [expr {$xRt + $lRt / 2 + 0.24}] $yRt Ch6:l:S2
 
 # ---------------------------------------------------------- baseline resistor
 # rhigh, about 92 kOhm, along the right edge from BLR in Ch1 up to HOLD in Ch5
