@@ -29,6 +29,10 @@ xseq vddd 0 valid addr2 addr1 addr0 0 vddd vddd
 
 .control
 set num_threads=1
+* ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE
+* device is present. At 3 it takes about 16% fewer iterations with the same
+* reads; trapezoidal integration at 7 stopped with "Timestep too small".
+set xtrtol=3
 save v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample)
 + v(addr0) v(addr1) v(addr2) v(valid) v(vdd) i(vdd)
 + v(xdut.gnt0) v(xdut.gnt1) v(xdut.gnt2) v(xdut.gnt3) v(xdut.gnt4) v(xdut.gnt5) v(xdut.gnt6) v(xdut.gnt7)

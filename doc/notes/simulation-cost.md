@@ -225,3 +225,50 @@ The `.ci/run` of commit 73a2d69, with the gear mismatch deck, on all eight
 cores beside other simulations: 1,871 s of wall time and 10,901 CPU-s, each
 whole-circuit run 1,189 to 1,240 s, every figure the same as in the two-core
 run and the mismatch row 7.45 mV over 40 samples.
+
+## 8 The time-step tolerance of the whole-circuit decks
+
+Once a deck holds an XSPICE device (`d_osc`, `d_cosim` and their bridges),
+ngspice lowers trtol, the factor on the local truncation error, from 7 to 1
+for the whole circuit, and prints "Reducing trtol to 1 for xspice 'A'
+devices". An option line cannot change it, but the control variable
+`xtrtol` can, so trtol=15 of section 6 never took effect. With `set
+xtrtol=3` the readout and all-flags decks, trapezoidal as before, gave the
+results below against the `.ci/run` of commit a6e0b6f on a clean clone
+(`signoff sim signoff/suktree.toml BENCH --corner C -j 1`, up to eleven
+simulations sharing eight cores, so the analysis times are given only as
+logged).
+
+| Deck, corner | Iterations before | Iterations after | Reads | Largest change of an error | Largest change of a read time |
+|---|---|---|---|---|---|
+| readout, tt | 71,915 | 61,074 | the same 10 | 0.00 mV | 0.1 ns |
+| readout, ss | 72,922 | 62,052 | the same 10 | 0.01 mV | 0.1 ns |
+| readout, ff | 69,311 | 59,102 | the same 10 | 0.01 mV | 0.1 ns |
+| allflags, tt | 70,256 | 58,089 | the same 16 | 0.00 mV | 0.1 ns |
+| allflags, ss | 70,332 | 57,731 | the same 16 | 0.01 mV | 0.1 ns |
+| allflags, ff | 68,250 | 57,118 | the same 16 | 0.01 mV | 0.1 ns |
+
+Every figure that the decks and the read parser print (errors, power, read
+counts) moved by at most 0.002 in its printed unit, and the power at tt by
+0.003 uW. The time of each input's peak in the parser's table, the top of a
+flat pulse on the 0.5 ns grid of the saved table, moved by one or two grid
+steps; it is not a figure.
+
+Three other settings on the readout deck at tt stopped with "Timestep too
+small": trtol 7 with trapezoidal integration at 5.45 us, the same with the
+trapezoidal damping factor `xmu` of 0.49 at 6.85 us, and (section 6) a
+relative tolerance of 1e-3 at 6.9 us. Gear at trtol 7 ran, with the same
+reads, in 62,033 iterations, no fewer than trapezoidal at 3.
+
+The mismatch bench, which has no XSPICE device, already runs at trtol 7.
+Raised there it broke in every trial at ss: trtol 14 (gear, 2 ns) stopped
+sample 34 of 40 at 0.46 us with "Timestep too small" on the node iref;
+trtol 30 set the flag of the 0.15 V channel of sample 27 during its rise
+(error 72.6 mV); trtol 60, and trtol 30 with a 4 ns step, did the same on
+two of four samples; a relative tolerance of 1e-3 on three of four; and
+trapezoidal integration with `xmu` of 0.49 and a 2 ns step stopped sample
+32 at 0.48 us on the node ina. The first four samples at trtol 14 and 30
+had their errors within 0.005 mV of the run before, so the trouble is the
+start-up of the channels near 0.45 us and the tracking of the 0.15 V
+channel, which a looser step control crosses, and not the reads. The
+mismatch bench therefore keeps gear, trtol 7 and its 2 ns step.
