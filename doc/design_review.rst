@@ -226,9 +226,10 @@ yet, and its part stands in ``signoff/pending``.
        run at the default chgtol with a 1 ns step, the mismatch bench at
        1 fC with a 2 ns step, the late-read and all-flags cases share one
        deck, latency runs at reltol 1e-3, the whole-circuit decks use KLU,
-       the whole-circuit decks integrate with the trapezoidal rule, and the
-       extracted slice reaches them with the fingers of each device merged
-       (115 fingers into 44 devices).
+       the whole-circuit decks integrate with the trapezoidal rule at a
+       trtol of 3 in place of the 1 that ngspice sets for decks with XSPICE
+       devices, and the extracted slice reaches them with the fingers of
+       each device merged (115 fingers into 44 devices).
      - ``.ci/run`` prints its CPU time. The note on simulation cost holds
        each change's runs before and after, and the README each bench's
        CPU time.

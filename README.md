@@ -36,17 +36,15 @@ the datasheet. They and the plan's design targets that are not reached stand
 in `signoff/pending`, which CI prints.
 
 CI (`bash .ci/run`) ends with `SIGNOFF OPEN` for both configurations: every
-item that failed is on the pending list, so the IP is not signed off. The CPU
-budget of 150 CPU-minutes for the whole CI run is not met yet (pending row
-ci-cpu-budget, section 7).
+item that failed is on the pending list, so the IP is not signed off. On two
+cores it took 75 minutes and 144 CPU-minutes, within the budget of 120
+minutes and 150 CPU-minutes (section 7).
 
 ## 2 Results
 
 The table below holds every row of the signoff configurations at each
-corner, from the `.ci/run` of commit 73a2d69 on a clean clone (section 7),
-whose netlists and benches are this commit's. The `.ci/run` of commit
-69b53d1 gave the same figure for every row but the mismatch row, whose
-options there stopped 3 of its 40 samples. "Extracted" marks the rows
+corner, from the `.ci/run` of commit e31b066 on a clean clone (section 7),
+whose netlists and benches are this commit's. "Extracted" marks the rows
 whose bench runs the drawn slice as extracted by `make extract` (with the
 other blocks as schematics), "schematic" those whose bench holds no slice.
 Where a row has several cases, the worst is given. No figure comes from the
@@ -59,7 +57,7 @@ the specification's.
 | readout (faults) | 0 | extracted | 0 | 0 | 0 |
 | all_flags (errors) | 0 | extracted | 0 | 0 | 0 |
 | latency | 6 ns, at ss | schematic | | 2.109 ns | |
-| peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.347 mV |
+| peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.349 mV |
 | slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.047 mV | 2.734 mV | 3.476 mV |
 | mismatch, 40 samples | 25 mV, at ss | extracted | | 7.45 mV (sample 25) | |
 | settling (steps into 2 pF) | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns |
@@ -70,9 +68,9 @@ the specification's.
 | model_agree | 3 mV | | not built | not built | not built |
 | seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | | not built | | |
 | chctl_states (own) | 0 | schematic | 0 | 0 | 0 |
-| queued_error (own) | 15 mV | extracted | 3.616 mV | 2.905 mV | 4.067 mV |
+| queued_error (own) | 15 mV | extracted | 3.616 mV | 2.903 mV | 4.066 mV |
 | late_reads (own) | 0 | extracted | 0 | 0 | 0 |
-| late_error (own) | 15 mV | extracted | 2.788 mV | 3.007 mV | 3.423 mV |
+| late_error (own) | 15 mV | extracted | 2.787 mV | 3.008 mV | 3.424 mV |
 | mutex (own, 28 skews) | 0 | schematic | 0 | 0 | 0 |
 | address (own, lone flags settling on a wrong code) | 0 | schematic | 0 | 0 | 0 |
 | cmpr_trips (own) | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV |
@@ -203,40 +201,33 @@ tests, the own layout checks, then `signoff run signoff/slice.toml` and
 
 ## 7 Run times
 
-The whole-circuit and block figures below are ngspice's elapsed time of each
-run in the `.ci/run` of commit 69b53d1 on a clean clone, pinned to two cores
-(`taskset -c 0,1`), where signoff ran two simulations at a time, so they are
-close to CPU time; that commit differs from this one only in the mismatch
-deck's options and in documents. The rows marked (time) are user and system
-time of `signoff sim signoff/suktree.toml BENCH --corner C -j 1` under
-`/usr/bin/time`, run on this machine beside other simulations. The mismatch
-deck's figure is the 40-sample run with its present options (gear, 2 ns
-step), two such runs sharing eight cores.
+The figures below are ngspice's elapsed time of each run in the `.ci/run` of
+commit e31b066 on a clean clone, pinned to two cores (`taskset -c 0,1`),
+where signoff ran two simulations at a time on an otherwise idle machine, so
+they are close to CPU time. The rows marked (time) are user and system time
+of `signoff sim signoff/suktree.toml BENCH --corner C -j 1` under
+`/usr/bin/time` from earlier runs beside other simulations, since those
+benches print no time of their own.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| readout (11.6 us, whole circuit) | 781 s | 804 s | 785 s |
-| allflags (10.3 us, whole circuit) | 798 s | 834 s | 804 s |
-| slicemc, 40 samples (time) | | 2,351 s | |
-| latency | 50 s | 54 s | 37 s |
-| address fault (latency, patched) | 64 s | 56 s | 38 s |
+| readout (11.6 us, whole circuit) | 861 s | 860 s | 738 s |
+| allflags (10.3 us, whole circuit) | 718 s | 723 s | 711 s |
+| slicemc, 40 samples | | 1,945 s | |
+| latency | 48 s | 48 s | 42 s |
+| address fault (latency, patched) | 54 s | 56 s | 45 s |
 | mutex, 28 runs each (time) | 114 s | 108 s | 106 s |
-| baseline | 95 s | 108 s | 96 s |
-| cmprmc, 40 samples | | 198 s | |
-| idle | | | 32 s |
+| baseline | 98 s | 98 s | 82 s |
+| cmprmc, 40 samples | | 196 s | |
+| idle | | | 30 s |
 | bufstep (time) | 19 s | 20 s | 23 s |
 | cmpr, sliceop, droop, bufac, pdac, chctl (time) | under 12 s each | | |
-| slicepk (slice configuration; a run before the comparator change) | about 80 s each | | |
+| slicepk (slice configuration, analysis time) | 83 s | 107 s | 90 s |
 
-That CI run took 4,381 s of wall time on two cores and 8,466 CPU-s (141
-min), with the mismatch deck at trapezoidal integration and a 2 ns step,
-which stopped 3 of its 40 samples. With the present mismatch options the
-same run would take about 9,350 CPU-s (156 min), over the 150 minutes of the
-budget; the note on simulation cost gives the measures taken and tried.
-
-The `.ci/run` of commit 73a2d69 on a clean clone, on all eight cores of this
-machine beside other simulations, ended with exit 0 and `SIGNOFF OPEN` for
-both configurations, in 1,871 s of wall time and 10,901 CPU-s (181 min). With
-every core busy, each whole-circuit run took 1,189 to 1,240 s there, so that
-run's CPU time is not the two-core figure.
-
+That CI run ended with exit 0 and `SIGNOFF OPEN` for both configurations in
+4,495 s of wall time and 8,633 CPU-s (143.9 min), within the 120 minutes and
+the 150 CPU-minutes of the budget. Every whole-circuit run stays under
+15 CPU-minutes. The whole-circuit decks there took 12.3 to 14.0 ms of CPU an
+iteration, against about 11.7 ms in earlier runs on this machine, so the
+same run can come out a few percent faster; the note on simulation cost
+gives the measures taken and tried.

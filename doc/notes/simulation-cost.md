@@ -272,3 +272,16 @@ had their errors within 0.005 mV of the run before, so the trouble is the
 start-up of the channels near 0.45 us and the tracking of the 0.15 V
 channel, which a looser step control crosses, and not the reads. The
 mismatch bench therefore keeps gear, trtol 7 and its 2 ns step.
+
+## 9 Budget met
+
+The `.ci/run` of commit e31b066 on a clean clone, pinned to two cores with
+`taskset -c 0,1` on an otherwise idle machine, ended with exit 0 and
+`SIGNOFF OPEN` for both configurations in 4,495 s of wall time and 8,633
+CPU-s (143.9 min), within the 150 CPU-minutes. The six whole-circuit runs
+took 711 to 861 s each, the 40 mismatch samples 1,945 s. Every figure
+equals that of commit a6e0b6f within 0.002 mV (peak_error at ff 3.349 mV
+against 3.347 mV, queued and late errors by 0.001 to 0.002 mV) and the power
+at tt within 0.003 uW. The whole-circuit runs took 12.3 to 14.0 ms of CPU an
+iteration there, against 11.7 ms in the run of a6e0b6f, so the margin of
+about 6 minutes depends on the machine's speed.
