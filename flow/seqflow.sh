@@ -43,7 +43,21 @@ time_corner() {
 }
 time_corner slow sg13g2_stdcell_slow_1p08V_125C.lib 1.11
 time_corner fast sg13g2_stdcell_fast_1p32V_m40C.lib 0.89
-time_corner typ  sg13g2_stdcell_typ_1p20V_25C.lib  1.00
+
+# -------------------------------------------------------------------- power
+# The routed netlist reads once a microsecond in Icarus, and its switching
+# sets the activity of the power report. Icarus cannot read the specify
+# blocks of the kit's cell models, so the run has no delays.
+cell_models=${PDK_ROOT:-/opt/pdk}/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+iverilog -g2012 -gno-specify -DVCD="\"$work/activity.vcd\"" -o activity.vvp \
+    "$root/flow/activity.sv" "$results/6_final.v" \
+    "$cell_models/sg13g2_udp.v" "$cell_models/sg13g2_stdcell.v" >activity.log 2>&1 \
+    || fail "the routed netlist did not compile, see $work/activity.log"
+vvp -n activity.vvp >>activity.log 2>&1 || fail "the activity run failed, see $work/activity.log"
+grep -q '^activity: 20 reads' activity.log || fail "the activity run made no reads, see $work/activity.log"
+SEQFLOW_VCD=$work/activity.vcd time_corner typ sg13g2_stdcell_typ_1p20V_25C.lib 1.00
+grep -Eq '^Annotated [1-9][0-9]* pin activities' timing_typ.log \
+    || fail "no activity read from the run, see $work/timing_typ.log"
 
 # ------------------------------------------------------------------- figures
 # A figure that is missing or not a number fails the run.
@@ -73,7 +87,6 @@ antennas=$(read_figure typ antennas)
 slack_slow=$(worst_slack slow)
 slack_fast=$(worst_slack fast)
 power=$(read_figure typ power)
-idle_power=$(read_figure typ idle_power)
 
 echo "drc_violations = $drc"
 echo "antenna_violations = $antennas"
@@ -81,4 +94,3 @@ echo "violations = $((drc + antennas))"
 echo "slack_slow_ns = $slack_slow"
 echo "slack_fast_ns = $slack_fast"
 awk -v watts="$power" 'BEGIN { printf "power_uw = %.1f\n", watts * 1e6 }'
-awk -v watts="$idle_power" 'BEGIN { printf "idle_power_uw = %.1f\n", watts * 1e6 }'

@@ -31,8 +31,10 @@ puts "seqflow: $corner constrained [check_setup -verbose]"
 puts "seqflow: $corner setup [sta::worst_slack -max]"
 puts "seqflow: $corner hold [sta::worst_slack -min]"
 puts "seqflow: $corner antennas [check_antennas]"
-puts "seqflow: $corner power [lindex [sta::design_power [sta::cmd_scene]] 3]"
 
-# Inputs held still leave the clock's share of the power.
-set_power_activity -input -activity 0
-puts "seqflow: $corner idle_power [lindex [sta::design_power [sta::cmd_scene]] 3]"
+# Power from the switching of the routed netlist in the activity testbench
+if {[info exists ::env(SEQFLOW_VCD)]} {
+    read_vcd -scope activity/dut $::env(SEQFLOW_VCD)
+    report_power -digits 6
+    puts "seqflow: $corner power [lindex [sta::design_power [sta::cmd_scene]] 3]"
+}

@@ -31,15 +31,30 @@ module readseq (
     logic [1:0] valid_sync;
     logic [2:0] channel;
     logic [3:0] count;
+    logic       enable;
+    logic       enable_latched;
+    logic       read_clk;
 
     // VALID synchronizer
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) valid_sync <= 2'b00;
         else        valid_sync <= {valid_sync[0], valid};
 
+    // Clock gate
+    // The read cycle's registers are clocked only while a read runs, a read
+    // waits, or the first cycle after reset clears RST and CLR, because
+    // their clock pins would otherwise draw most of the power in idle. The
+    // latch is open while clk is low, so read_clk cannot glitch.
+    assign enable = valid_sync[1] || (state != IDLE) || rst;
+
+    always_latch
+        if (!clk) enable_latched = enable;
+
+    assign read_clk = clk && enable_latched;
+
     // Read cycle
     // A read starts on the level of VALID, because VALID need not fall between two queued grants.
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(posedge read_clk or negedge rst_n) begin
         if (!rst_n) begin
             state   <= IDLE;
             channel <= 3'd0;
