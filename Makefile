@@ -14,13 +14,13 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl layout extract rules picture test pytest signoff readout crossings clean
+.PHONY: all netlists rtl seq layout extract rules picture test pytest signoff readout crossings clean
 
 all: netlists rtl layout extract
 
 netlists: $(NETLISTS)
 
-rtl: $(BUILD)/readseq.vvp
+rtl: $(BUILD)/readseq.vvp $(BUILD)/seqtb.vvp $(BUILD)/seqreset.vvp
 
 # ----------------------------------------------------------------- schematics
 # A parent netlist holds its children, so every netlist follows every schematic.
@@ -35,6 +35,15 @@ $(BUILD)/xschem/%.spice: $(SCHEMS) $(wildcard xschem/*.sym)
 $(BUILD)/readseq.vvp: rtl/readseq.sv benches/readseq_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ -s readseq_cosim $^
+
+$(BUILD)/seqtb.vvp $(BUILD)/seqreset.vvp: $(BUILD)/%.vvp: rtl/readseq.sv benches/%.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ -s $* $^
+
+# Both testbenches, as signoff runs them
+seq: rtl
+	bash benches/seqrun.sh seqtb failures
+	bash benches/seqrun.sh seqreset unknowns
 
 # ------------------------------------------------------------------- layout
 # Magic returns 0 after a script error, so its log is searched. It leaves the
