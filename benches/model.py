@@ -88,8 +88,8 @@ def microseconds(name, value):
 
 # ------------------------------------------------------------ parameters
 
-def capacitances(runs):
-    _, log = runs.block("cap")
+def capacitances(runs, deck="cap"):
+    _, log = runs.block(deck)
     c_hold, c_path = blocks.need(blocks.results(log, "cap"), "hold_f", "path_f")
     return c_hold, c_path
 
@@ -167,8 +167,8 @@ def loss_table(dead_time, flag_delay, folder):
 # ------------------------------------------------------------------ benches
 
 def share_bench(runs):
-    c_hold, c_path = capacitances(runs)
-    print(f"C_hold {c_hold * 1e12:.4f} pF (hold cell), C_path {c_path * 1e15:.2f} fF (granted path)")
+    c_hold, c_path = capacitances(runs, "share")
+    print(f"C_hold {c_hold * 1e12:.4f} pF (hold cell), C_path {c_path * 1e15:.2f} fF (schematic granted path)")
     print(f"share_pct = {100 * model.share_ratio(c_hold, c_path):.4f}")
     print(f"ktc_uv = {1e6 * model.ktc_noise(c_hold, runs.celsius):.2f}")
 
