@@ -112,7 +112,7 @@ def parameters(runs):
     folder, log = runs.block("buffer")
     offset, slope = blocks.transfer(folder / "transfer.dat")
     crossover, margin = blocks.loop(folder / "loop.dat")
-    slew_up, slew_down = blocks.slew(folder / "step.dat", runs.supply)
+    slew_up, slew_down = blocks.slew(folder / "step.dat")
     buffer = model.Buffer(offset, slope, crossover, margin, slew_up, slew_down)
     buffer_noise, = blocks.need(blocks.results(log, "noise"), "buffer_v")
 

@@ -147,7 +147,7 @@ def loop(path):
     return float(crossover), float(margin)
 
 
-def slew(path, supply):
+def slew(path):
     """Fastest rise and fall of VOUT on the large steps, V/s"""
     table = load_table(path)
     time, volts = table["time"], column(table, "out")

@@ -6,7 +6,7 @@ import dataclasses
 import math
 
 import numpy as np
-from scipy import optimize, signal
+from scipy import signal
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -256,27 +256,7 @@ class Model:
         return sum(self.terms(peak, read).values())
 
 
-# -------------------------------------------------------------- dead time
-
-def pulse(height, elapsed):
-    """CR-RC pulse with 1 us peaking, elapsed seconds after its start"""
-    x = np.clip(np.asarray(elapsed, dtype=float) / PEAKING, 0.0, None)
-    return height * x * np.exp(1.0 - x)
-
-
-def exit_level(height, dead_time):
-    """Input level on the falling tail at which a channel leaves WAIT"""
-    if dead_time <= PEAKING:
-        raise ModelError("a dead time must end on the pulse's tail")
-    return float(pulse(height, dead_time))
-
-
-def tail_time(height, level):
-    """Time after the start at which the tail falls to level"""
-    if not 0 < level < height:
-        raise ModelError(f"level {level:g} V is not on the tail of a {height:g} V pulse")
-    return optimize.brentq(lambda elapsed: float(pulse(height, elapsed)) - level, PEAKING, 50 * PEAKING)
-
+# ------------------------------------------------------------- event loss
 
 def paralyzable_loss(rate, dead_time):
     return 1.0 - math.exp(-rate * dead_time)

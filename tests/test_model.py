@@ -178,17 +178,6 @@ def test_read_before_capture_fails():
 
 # -------------------------------------------------------------- dead time
 
-def test_pulse_peaks_at_its_height_after_one_microsecond():
-    assert float(model.pulse(0.45, 1e-6)) == pytest.approx(0.45)
-    assert float(model.pulse(0.45, 0.0)) == 0.0
-
-
-def test_exit_level_and_tail_time_are_inverse():
-    level = model.exit_level(0.45, 4.2e-6)
-    assert level == pytest.approx(0.45 * 4.2 * math.exp(-3.2), rel=1e-9)
-    assert model.tail_time(0.45, level) == pytest.approx(4.2e-6, rel=1e-9)
-
-
 def test_loss_follows_the_paralyzable_formula():
     rate, dead_time = 100e3, 4.2e-6
     traffic = model.simulate_loss(rate, dead_time, 1.46e-6, events=20000, seed=7)
@@ -246,7 +235,7 @@ def test_buffer_transfer_loop_and_slew():
     built = model.Buffer(offset, slope, crossover, margin, 1e7, 1e7)
     assert built.unity == pytest.approx(2 * math.pi * made.UNITY_HZ, rel=1e-3)
     assert built.second_pole == pytest.approx(2 * math.pi * made.POLE_HZ, rel=1e-3)
-    assert blocks.slew(CASES / "model_step.dat", SUPPLY) == pytest.approx((made.SLEW_UP, made.SLEW_DOWN), rel=1e-6)
+    assert blocks.slew(CASES / "model_step.dat") == pytest.approx((made.SLEW_UP, made.SLEW_DOWN), rel=1e-6)
 
 
 def test_loop_that_never_crosses_fails():
