@@ -84,7 +84,9 @@ xwbus bus 0 cparasitic c=10f
 xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
 
-.option method=gear reltol=1e-4 chgtol=1e-16
+* chgtol of 1 fC, as in the mismatch deck, holds the chctl latches and takes
+* about 30% less CPU than 0.1 fC, with the same figures within 0.01 mV.
+.option method=gear reltol=1e-4 chgtol=1e-15
 .tran 0.5n 7.2u 0 5n
 
 .control

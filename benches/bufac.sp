@@ -32,6 +32,8 @@ Vtest  TEST  0     dc 0 ac 1
 .control
 set num_threads=1
 save out inn
+set wr_singlescale
+set wr_vecnames
 foreach level 0.1 0.3 0.46
   alter vin dc = $level
   ac dec 40 10 1G
@@ -44,6 +46,7 @@ foreach level 0.1 0.3 0.46
   let gbw_mhz = crossing_hz/1e6
   let pm_deg = 180 + crossing_deg
   echo "input $level V"
+  wrdata bufac_$level mag phase
   print gbw_mhz pm_deg
   destroy all
 end

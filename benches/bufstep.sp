@@ -29,8 +29,13 @@ Cadc   OUT   VSS   2p
 
 .control
 set num_threads=1
-save out
+save out src
 tran 0.05n 2600n
+
+* waveform for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata bufstep.dat v(src) v(out)
 
 * Final values are taken just before the next edge.
 meas tran final_up   find v(out) at=595n

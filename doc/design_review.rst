@@ -10,8 +10,8 @@ second reading of the plan and the specification added the cases C1 to C3,
 and a review of the first cut, by reading its netlists, benches and results
 and repeating its signoff run, added R13 to R21.
 Each row below gives the failing case, its severity, the fix taken into the
-design, and the test or run that covers it. A test marked *later* is not built
-yet, and its part stands in ``signoff/pending``.
+design, and the test or run that covers it. The findings R22 to R24 came
+from the runs of the model and of the sequencer's flow.
 
 .. list-table::
    :header-rows: 1
@@ -60,7 +60,10 @@ yet, and its part stands in ``signoff/pending``.
      - Risks peak_error
      - SAMPLE falls one full cycle before CONNECT.
      - The ``readout`` measurement takes VOUT at the falling edge of SAMPLE.
-       The sequencer's self-checking bench is *later*.
+       The sequencer's self-checking bench ``seqtb`` checks that SAMPLE is
+       high only in the last CONNECT cycle and for one cycle (row seq_bench),
+       and the planted fault sample_early (SAMPLE a cycle early) is caught
+       by it.
    * - R6
      - At ss, 1.08 V and 0 C the input pairs have 0 to 30 mV of margin at
        0.45 V in, not 80 mV.
@@ -137,9 +140,12 @@ yet, and its part stands in ``signoff/pending``.
      - A model compared with a slice alone misses charge sharing, buffer
        offset and settling residue.
      - Risks model_agree
-     - The model is to be compared with VOUT at the falling edge of SAMPLE
-       from a nominal run of the slice, tree path, precharge and buffer.
-     - *Later*: the model bench.
+     - The model is compared with VOUT at the falling edge of SAMPLE from a
+       nominal run of three slices, chctl, the tree path, precharge, buffer
+       and the ADC's 2 pF, with the extracted slice. Its parameters come from
+       block runs only.
+     - Row model_agree (3 mV) on the ``model`` command bench at every
+       corner.
    * - R13
      - A channel leaves WAIT only once its input is below VBL less the
        comparator's rising trip, about 64 mV at ff, so the 0.18 V event of
@@ -223,8 +229,8 @@ yet, and its part stands in ``signoff/pending``.
        two cores.
      - Blocks every landing
      - The sequencer's clock comes from ``d_osc``, the whole-circuit decks
-       run at the default chgtol with a 1 ns step, the mismatch bench at
-       1 fC with a 2 ns step, the late-read and all-flags cases share one
+       run at the default chgtol with a 1 ns step, the mismatch, baseline
+       and slicepk benches at 1 fC (the mismatch bench with a 2 ns step), the late-read and all-flags cases share one
        deck, latency runs at reltol 1e-3, the whole-circuit decks use KLU,
        the whole-circuit decks integrate with the trapezoidal rule at a
        trtol of 3 in place of the 1 that ngspice sets for decks with XSPICE
@@ -242,11 +248,56 @@ yet, and its part stands in ``signoff/pending``.
        the runner of its own is gone.
      - Own row mutex at every corner, and pytest cases of its checks.
 
+   * - R22
+     - The stock flow put the read sequencer at 91.3 uW with its inputs
+       still and 169.9 uW at its default activity, against about 20 uW in
+       the plan, because every register was clocked in every cycle. Beside
+       the power row's 344.7 uW the IP would exceed 400 uW.
+     - Breaks the power row for the IP
+     - The read cycle's registers run from a latch-based clock gate that
+       opens only while a read runs or waits and in the first cycle after
+       reset. The outputs are the same cycle for cycle. The flow's power
+       comes from the routed netlist with the switching of a gate-level run
+       at one read per microsecond (48.9 uW, 103.9 uW without the gate).
+     - ``seqflow`` prints the sequencer's power, which the README and the
+       datasheet add to the power row. ``seqtb`` and the whole-circuit
+       benches run the gated sequencer. The plan's 20 uW stays a design
+       target in ``signoff/pending``.
+   * - R23
+     - When PRE falls, the gate charge of the opening precharge and upper
+       switches pulls the path below VMID (0.181 V at ff against 0.284 V),
+       so the charge-sharing term of a 0.45 V peak at ff is -5.2 mV against
+       the -3.8 mV of the budget.
+     - Risks peak_error at ff
+     - None taken. The leaf switch's charge and the capture offset work
+       against it, and the peak error rows hold with a margin of over
+       11 mV.
+     - The model's terms per corner (model bench), row model_agree, rows
+       peak_error and queued_error at ff. The note on charge sharing below
+       VMID.
+   * - R24
+     - A hold capacitor shrunk in the hold cell voids every bench with the
+       extracted slice, because the extraction no longer matches the cell,
+       so a fault aimed there is never judged on a figure.
+     - Breaks a planted fault
+     - The model's share of the held charge, C_path / (C_hold + C_path), is
+       a figure of its own from the hold cell and a schematic path (bench
+       ``holdshare``), held to the budget's 2.17 % (100 fF against 0.9 times
+       5 pF).
+     - Own row hold_share at every corner. The planted fault hold_quarter
+       (the MIM of the hold cell at a quarter of its area) gives 5.5 to
+       6.2 % and is caught.
+
 2 Lesser findings
 =================
 
 The lesser findings of the review are carried as follows. The eighth queued
-read at SETTLE = 7 comes about 3.1 us after its peak, and the datasheet will tie
-droop to SETTLE. The sequencer starts a read on the level of VALID. The ADC is a
+read at SETTLE = 7 comes about 3.1 us after its peak, and the datasheet ties
+droop to SETTLE. The sequencer starts a read on the level of VALID. The read cycle's table
+does not say how queued reads follow each other. A queued read starts on
+VALID as sampled from the edge that ends Clear, because the tree grants the
+next request during Clear, so its synchronizer overlaps Release and queued
+reads come every SETTLE + 8 cycles (220 ns at SETTLE = 3). ``seqtb``'s
+reference model takes this reading, and the all-flags bench shows it. The ADC is a
 static 2 pF load sampled on the falling edge of SAMPLE, in every bench. The
 lone-request latency is 3 to 4 ns at ss by estimate, against the 6 ns row.

@@ -285,3 +285,32 @@ against 3.347 mV, queued and late errors by 0.001 to 0.002 mV) and the power
 at tt within 0.003 uW. The whole-circuit runs took 12.3 to 14.0 ms of CPU an
 iteration there, against 11.7 ms in the run of a6e0b6f, so the margin of
 about 6 minutes depends on the machine's speed.
+
+## 10 Charge tolerance of the baseline and slicepk decks
+
+The model bench, the sequencer's benches and its flow add about 350 CPU-s to
+the CI run, more than the margin of section 9. The baseline and slicepk decks,
+which hold slices and channel controllers like the mismatch deck, still ran at
+chgtol of 0.1 fC. At 1 fC, the mismatch deck's setting whose latch-hold case
+is given in section 5, they compared as below (`signoff sim
+signoff/suktree.toml baseline --corner C -j 1` and `signoff sim
+signoff/slice.toml slicepk --corner C -j 1` on commit f01d883 and a copy with
+the changed option line, seven simulations sharing eight cores, user and
+system time of the command).
+
+| Deck, corner | CPU at 0.1 fC | CPU at 1 fC | Largest change of a figure |
+|---|---|---|---|
+| baseline, tt | 80.0 s | 56.3 s | 0.0022 mV (baseline_error), 0.00001 us (dead_time) |
+| baseline, ss | 80.3 s | 57.1 s | 0.0057 mV (baseline_error), 0.00003 us |
+| baseline, ff | 74.6 s | 52.6 s | 0.0017 mV (vbl_shift), 0.00001 us |
+| slicepk, tt | 249.8 s | 162.6 s | 0.0021 mV, FLAG's lead on PRE 0.04 ns |
+| slicepk, ss | 250.9 s | 182.6 s | 0.0049 mV, 0.08 ns |
+| slicepk, ff | 222.1 s | 146.2 s | 0.0024 mV, 0.04 ns |
+
+Every count (missed reads, early_event) is the same. Both decks now run at
+1 fC. Trapezoidal integration at 1 fC on the same decks moved the errors by
+up to 0.020 mV and saved about a further 10% on slicepk, and on the latency
+deck it moved the delays by up to 0.06 ns and saved about 20%. Neither was
+taken, so that these decks keep gear, which the mismatch deck needs for the
+start-up of its channels (section 8). The idle deck gained nothing at 1 fC (30.9 s
+and 30.8 s at ff) and stays at 0.1 fC.
