@@ -14,7 +14,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 LAYOUT   := $(BUILD)/layout/slice.gds
 
-.PHONY: all netlists rtl seq layout extract rules picture test pytest signoff readout crossings clean
+.PHONY: all netlists rtl seq layout extract rules picture plots test pytest signoff readout crossings clean
 
 all: netlists rtl layout extract
 
@@ -71,6 +71,11 @@ $(MERGED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
 # Picture of the drawn slice for the documents, committed with its generator
 picture: $(LAYOUT)
 	$(KLAYOUT) tools/layout_png.py $(LAYOUT) doc/slice-layout.png
+
+# Datasheet curves from the outputs of a whole signoff run of suktree.toml
+RUN ?= signoff run of this checkout
+plots:
+	$(PYTHON) tools/plots.py $(BUILD)/signoff/suktree doc/plots "$(RUN)"
 
 # Own measurements of LU.b and the wide-metal spacing on the drawn slice
 rules: $(LAYOUT)

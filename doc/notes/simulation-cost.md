@@ -314,3 +314,9 @@ deck it moved the delays by up to 0.06 ns and saved about 20%. Neither was
 taken, so that these decks keep gear, which the mismatch deck needs for the
 start-up of its channels (section 8). The idle deck gained nothing at 1 fC (30.9 s
 and 30.8 s at ff) and stays at 0.1 fC.
+
+A trtol of 5 (`set xtrtol=5`) in the two whole-circuit decks was tried as
+well, in the same way. The readout deck at tt stopped at 10.04 us with
+"Timestep too small", while the other five runs gave the figures of the
+decks at 3 (allflags queued_error and late_error within 0.004 mV, readout
+peak_error within 0.001 mV). The decks stay at 3.
