@@ -24,32 +24,35 @@ IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BU
 
 ## 1 Status
 
-Every block is transistors, and the channel slice is drawn: DRC clean, LVS
-matched and extracted with its capacitances. Every whole-circuit bench, the
-mismatch bench and the loop bench run the extracted slice; the bias, channel
-controller, mutex tree, switches, precharge and buffer are schematics. Every
-locked row with a bench is met at its corners in the CI run of section 7
-(slice_peak_error with the extracted slice, but open with a `tool:` reason),
-the mismatch row over 40 samples at ss. Not built yet: the Python model and its
-bench, the sequencer's own benches and flow script, two planted faults and
-the datasheet. They and the plan's design targets that are not reached stand
-in `signoff/pending`, which CI prints.
+Every part of the specification is built. Every block is transistors, and
+the channel slice is drawn: DRC clean, LVS matched and extracted with its
+capacitances. Every whole-circuit bench, the mismatch bench, the loop bench
+and the model's block runs use the extracted slice; the bias, channel
+controller, mutex tree, switches, precharge and buffer are schematics. The
+Python model agrees with the transistors within 0.43 mV at the worst corner against 3 mV. The read
+sequencer passes its own testbench and reset test in Icarus and goes through
+the stock OpenROAD flow with no violation and positive slack at its slow and
+fast corners. All four planted faults are caught. The datasheet is
+`doc/datasheet.md`.
 
-CI (`bash .ci/run`) ends with `SIGNOFF OPEN` for both configurations: every
-item that failed is on the pending list, so the IP is not signed off. On two
-cores it took 75 minutes and 144 CPU-minutes, within the budget of 120
-minutes and 150 CPU-minutes (section 7).
+CI (`bash .ci/run`) ends with `SIGNOFF OPEN` for both configurations, as
+printed at the end of section 6: every item that failed is on the pending
+list, so the IP is not signed off. What stays open is slice_peak_error, with
+a `tool:` reason, and the listed miss early_event, together with the plan's
+design targets that are not reached (`signoff/pending`, which CI prints). On
+two cores CI took 64 minutes and 124 CPU-minutes, within the budget of
+120 minutes and 150 CPU-minutes (section 8).
 
 ## 2 Results
 
 The table below holds every row of the signoff configurations at each
-corner, from the `.ci/run` of commit e31b066 on a clean clone (section 7),
-whose netlists and benches are this commit's. "Extracted" marks the rows
-whose bench runs the drawn slice as extracted by `make extract` (with the
-other blocks as schematics), "schematic" those whose bench holds no slice.
-Where a row has several cases, the worst is given. No figure comes from the
-model, which is not built yet. The rows marked own are the project's, beside
-the specification's.
+corner, from the `.ci/run` of commit 8aeaac4 on a clean clone (section 8).
+"Extracted" marks the rows whose bench runs the drawn slice as extracted by
+`make extract` (with the other blocks as schematics), "schematic" those whose
+bench holds no slice, "model" the figures of the Python model, "routed" those
+of the sequencer's routed netlist, and "logic" the sequencer's Icarus benches.
+Where a row has several cases, the worst is given. The rows marked own are the
+project's, beside the specification's.
 
 | Row | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|
@@ -58,15 +61,20 @@ the specification's.
 | all_flags (errors) | 0 | extracted | 0 | 0 | 0 |
 | latency | 6 ns, at ss | schematic | | 2.109 ns | |
 | peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.349 mV |
-| slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.047 mV | 2.734 mV | 3.476 mV |
+| slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.046 mV | 2.729 mV | 3.473 mV |
 | mismatch, 40 samples | 25 mV, at ss | extracted | | 7.45 mV (sample 25) | |
 | settling (steps into 2 pF) | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns |
 | buffer_pm | 60 deg | schematic | 72.5 deg | 71.0 deg | 69.0 deg |
 | pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.5 deg | 55.6 deg | 61.5 deg |
 | power | 400 uW, at tt | extracted | 344.7 uW | | |
 | droop (stretch) | 1 mV, at ff | extracted | | | 0.860 mV |
-| model_agree | 3 mV | | not built | not built | not built |
-| seq_bench, seq_reset, seq_route, seq_slack_slow, seq_slack_fast | | | not built | | |
+| model_agree | 3 mV | model against extracted | 0.314 mV | 0.310 mV | 0.427 mV |
+| seq_bench (failures) | 0 | logic | 0 | | |
+| seq_reset (unknown outputs) | 0 | logic | 0 | | |
+| seq_route (violations) | 0 | routed | 0 | | |
+| seq_slack_slow | 0 ns or more | routed, slow 1.08 V 125 C | 0.378 ns | | |
+| seq_slack_fast | 0 ns or more | routed, fast 1.32 V -40 C | 0.128 ns | | |
+| hold_share (own) | 2.17 % | model | 1.527 % | 1.449 % | 1.618 % |
 | chctl_states (own) | 0 | schematic | 0 | 0 | 0 |
 | queued_error (own) | 15 mV | extracted | 3.616 mV | 2.903 mV | 4.066 mV |
 | late_reads (own) | 0 | extracted | 0 | 0 | 0 |
@@ -77,7 +85,7 @@ the specification's.
 | cmpr_trips_mismatch (own, 40 samples) | 10 to 35 mV, at ss | schematic | | 11.9 to 31.6 mV | |
 | cmpr_hysteresis (own) | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV |
 | cmpr_delay (own, 10 mV overdrive) | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns |
-| baseline_error (own) | 15 mV | extracted | 2.864 mV | 2.876 mV | 3.900 mV |
+| baseline_error (own) | 15 mV | extracted | 2.866 mV | 2.871 mV | 3.900 mV |
 | baseline_missed (own) | 0 | extracted | 0 | 0 | 0 |
 | dead_time (own) | 4.3 us | extracted | 4.207 us | 4.182 us | 4.280 us |
 | vbl_shift (own) | 5 mV | extracted | 2.22 mV | 1.71 mV | 2.82 mV |
@@ -95,8 +103,13 @@ rejection intends; the readout bench's second event at 4.5 us is read at every
 corner. slice_peak_error is open with a `tool:` reason: signoff counts it as
 met only on the schematic, since its deck holds schematic blocks beside the
 drawn slice, and its `slice_peak_error/schematic` item, which runs the
-extracted slice, stands in. The four crossings of the corners (`make
-crossings`, outside CI) are tabled in `doc/crossings.md`.
+extracted slice, stands in. The sequencer's rows run once, at no corner of
+their own: its flow times the routed netlist at the kit's slow and fast
+libraries itself. The power row holds the analog part only, because the
+sequencer runs in d_cosim; the routed sequencer adds 48.9 uW at tt with one read
+per microsecond (`seqflow`), so the IP draws 393.6 uW against 400 uW. The four
+crossings of the corners (`make crossings`, outside CI) are tabled in
+`doc/crossings.md`.
 
 ## 3 The drawn slice
 
@@ -162,11 +175,31 @@ with 344.7 uW at tt. VBL stays at 0.1 V or more at every corner (102 mV at
 ff), so that a channel leaves WAIT in time after a 0.45 V event, which puts
 the baseline above the plan's 0.1 V at tt and ss (pending row vbl-level).
 
-## 5 Use
+## 5 The model and the sequencer
+
+`suktree/model.py` predicts the peak error of a read as the sum of its terms
+(capture gain and offset, droop, charge sharing with the path, the leaf
+switch's charge, the buffer's offset and settling), with parameters from short
+block runs at each corner that the `model` command bench makes
+(`benches/model/`). It is compared with a nominal run of three slices on the
+loaded path, never fitted to it. It also estimates the read noise from
+`.noise` and the event loss under Poisson arrivals; `doc/model.md` gives its
+equations, parameters and results, and the datasheet its curves.
+
+The read sequencer (`rtl/readseq.sv`) runs its read cycle from a gated clock,
+so that only the VALID synchronizer is clocked between reads. `seqtb` checks
+it cycle by cycle against a reference model of the read cycle, `seqreset`
+counts unknown outputs after reset, and `flow/seqflow.sh` takes it through the
+stock OpenROAD flow on ihp-sg13g2 with a 5% derate, times the routed netlist
+at the slow and fast corners and reports its power from a gate-level run at
+one read per microsecond.
+
+## 6 Use
 
 The required tools come with the machine image: ngspice 45, xschem, Magic,
-KLayout's Python module, Icarus Verilog, the IHP SG13G2 kit under `$PDK_ROOT`,
-and `signoff`, the project's sign-off command. Only a `signoff run` whose last
+KLayout's Python module, Icarus Verilog, OpenROAD and Yosys with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the IHP SG13G2 kit under
+`$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a `signoff run` whose last
 line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is on the pending list, and is not a sign-off. `tools/setup.sh`
 installs the packages that the build needs and checks the rest.
@@ -176,15 +209,22 @@ bash tools/setup.sh && make readout     # the readout bench at tt, extracted sli
 bash tools/setup.sh && make test        # build, pytest, own layout checks, then signoff run of both configurations
 make layout extract rules picture       # draw the slice, extract it, run the own layout checks, redraw the picture
 make crossings                          # block benches at four crossings of the corners (outside CI), into doc/crossings.md
+make plots RUN="CI run of commit X"     # datasheet curves from build/signoff/suktree of a whole run (needs matplotlib)
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls: it builds the
 netlists, the sequencer, the layout and its extraction, runs the pytest
 tests, the own layout checks, then `signoff run signoff/slice.toml` and
 `signoff run signoff/suktree.toml`, and fails if either fails. CI then prints
-`signoff/pending` and its own CPU time.
+`signoff/pending` and its own CPU time. The last lines of the two signoff
+runs in the CI run of section 8 were:
 
-## 6 Files
+```
+SIGNOFF OPEN slice (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
+SIGNOFF OPEN suktree (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+```
+
+## 7 Files
 
 | Path | Contents |
 |---|---|
@@ -192,42 +232,48 @@ tests, the own layout checks, then `signoff run signoff/slice.toml` and
 | `spice/` | Hand-written upper levels: `tree.spice`, `suktree.spice` |
 | `layout/slice.tcl` | The slice drawn in Magic |
 | `rtl/readseq.sv` | Read sequencer |
-| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper, the mutex command bench |
-| `suktree/` | Python measurement code (reads at the falling edge of SAMPLE, the mutex sweep) |
-| `tools/` | Set-up, the finger merge of the extracted slice, the own LU.b and wide-metal checks, the layout picture, the GDS marker layers |
+| `flow/` | The sequencer's stock OpenROAD flow: script, settings, constraints, timing and the activity testbench |
+| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper, the sequencer's testbenches, the mutex and model command benches with the model's block decks |
+| `suktree/` | Python model and measurement code (reads at the falling edge of SAMPLE, the mutex sweep, the model's block measurements) |
+| `tools/` | Set-up, the finger merge of the extracted slice, the own LU.b and wide-metal checks, the layout picture, the datasheet's curves, the GDS marker layers |
 | `tests/` | pytest tests; `tests/cases/` holds their inputs with their generators, `tests/faults/` the planted bugs |
 | `signoff/` | Configurations, the locked limits (copies), the crossings configuration and the pending list |
-| `doc/` | Design review table, notes on design failures, the crossings table and the layout picture |
+| `doc/` | Datasheet with its curves, the model's document, design review table, notes on design failures, the crossings table and the layout picture |
 
-## 7 Run times
+## 8 Run times
 
 The figures below are ngspice's elapsed time of each run in the `.ci/run` of
-commit e31b066 on a clean clone, pinned to two cores (`taskset -c 0,1`),
-where signoff ran two simulations at a time on an otherwise idle machine, so
-they are close to CPU time. The rows marked (time) are user and system time
-of `signoff sim signoff/suktree.toml BENCH --corner C -j 1` under
-`/usr/bin/time` from earlier runs beside other simulations, since those
-benches print no time of their own.
+commit 8aeaac4 on a clean clone with an empty HOME, pinned to two cores
+(`taskset -c 6,7`), where signoff ran two simulations at a time on an
+otherwise idle machine, so they are close to CPU time. The model bench prints
+its own ngspice CPU time. The rows marked (time) are user and system time of
+`signoff sim signoff/suktree.toml BENCH --corner C` under `/usr/bin/time`
+from earlier runs beside other simulations, since those benches print no
+time of their own.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| readout (11.6 us, whole circuit) | 861 s | 860 s | 738 s |
-| allflags (10.3 us, whole circuit) | 718 s | 723 s | 711 s |
-| slicemc, 40 samples | | 1,945 s | |
-| latency | 48 s | 48 s | 42 s |
-| address fault (latency, patched) | 54 s | 56 s | 45 s |
+| readout (11.6 us, whole circuit) | 661 s | 666 s | 600 s |
+| allflags (10.3 us, whole circuit) | 582 s | 561 s | 560 s |
+| slicemc, 40 samples | | 1,877 s | |
+| model (ngspice CPU, its slicemc run about 48 s of it) | 68 s | 71 s | 74 s |
+| latency | 46 s | 38 s | 34 s |
+| address fault (latency, patched) | 49 s | 57 s | 35 s |
 | mutex, 28 runs each (time) | 114 s | 108 s | 106 s |
-| baseline | 98 s | 98 s | 82 s |
-| cmprmc, 40 samples | | 196 s | |
-| idle | | | 30 s |
+| baseline | 67 s | 81 s | 62 s |
+| cmprmc, 40 samples | | 224 s | |
+| idle | | | 26 s |
 | bufstep (time) | 19 s | 20 s | 23 s |
-| cmpr, sliceop, droop, bufac, pdac, chctl (time) | under 12 s each | | |
-| slicepk (slice configuration, analysis time) | 83 s | 107 s | 90 s |
+| cmpr, sliceop, droop, bufac, pdac, chctl, holdshare (time) | under 12 s each | | |
+| slicepk (slice configuration, analysis time) | 39 s | 53 s | 52 s |
+| seqflow (time, once) | 105 s | | |
+| seqtb, seqreset (time, once) | under 2 s each | | |
 
 That CI run ended with exit 0 and `SIGNOFF OPEN` for both configurations in
-4,495 s of wall time and 8,633 CPU-s (143.9 min), within the 120 minutes and
+3,847 s of wall time and 7,411 CPU-s (123.5 min), within the 120 minutes and
 the 150 CPU-minutes of the budget. Every whole-circuit run stays under
-15 CPU-minutes. The whole-circuit decks there took 12.3 to 14.0 ms of CPU an
-iteration, against about 11.7 ms in earlier runs on this machine, so the
-same run can come out a few percent faster; the note on simulation cost
-gives the measures taken and tried.
+15 CPU-minutes. The whole-circuit decks there took 9.7 to 10.8 ms of CPU an
+iteration. The run of commit e31b066, pinned to cores 0 and 1 of the same
+machine, took 12.3 to 14.0 ms an iteration and 8,633 CPU-s in all, so the
+same run can take about 15% more on a busier or slower pair of cores. The
+note on simulation cost gives the measures taken and tried.

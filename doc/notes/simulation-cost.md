@@ -320,3 +320,15 @@ well, in the same way. The readout deck at tt stopped at 10.04 us with
 "Timestep too small", while the other five runs gave the figures of the
 decks at 3 (allflags queued_error and late_error within 0.004 mV, readout
 peak_error within 0.001 mV). The decks stay at 3.
+
+## 11 Budget with the model and the sequencer
+
+The `.ci/run` of commit 8aeaac4 on a clean clone with an empty HOME, pinned to
+two cores with `taskset -c 6,7` on an otherwise idle machine, ended with exit
+0 and `SIGNOFF OPEN` for both configurations in 3,847 s of wall time and
+7,411 CPU-s (123.5 min), with the model bench, the hold-share bench, the
+sequencer's benches and flow, and the three faults of the suktree
+configuration. Its whole-circuit runs took 9.7 to 10.8 ms of CPU an
+iteration, against 12.3 to 14.0 ms in the run of section 9 on cores 0 and 1,
+with the same iterations within 0.1%. The same work on the slower pair would
+come to about 8,600 to 8,900 CPU-s, still within the 150 CPU-minutes.

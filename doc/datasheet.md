@@ -1,0 +1,371 @@
+# suktree datasheet
+
+Eight-channel asynchronous peak-readout multiplexer, IHP SG13G2
+
+## 1 Design
+
+suktree reads eight detector channels out to one shared ADC. Each channel
+holds the peak of its CR-RC shaped pulse on a 5 pF MIM capacitor and raises a
+flag once the pulse has fallen past that peak by the comparator's threshold. A
+clockless tree of seven mutex nodes grants one flagged channel at a time, so a
+lone flag gives a valid address within a few gate delays and any number of
+simultaneous flags is served one by one. The grants close a matching tree of
+transmission gates to a two-stage Miller buffer in unity gain, which drives
+the ADC's 2 pF, and they are encoded into a 3-bit address. A sequencer clocked
+at 50 MHz waits a settling count set by static pins, strobes the ADC, then
+clears the channel and discharges its hold.
+
+```
+IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BUS --> buffer --> VOUT (ADC, 2 pF)
+        |                          |                                      |
+        +--> comparator <----------+                                prech to VMID
+                 | CMP
+               chctl --FLAG--> arbnode x4 --> arbnode x2 --> root arbnode (grant tied high)
+                 ^                  grants return down the same path
+               CLR[k]               leaf grants --> addrenc --> ADDR[2:0], VALID --> readseq
+                                    readseq --> CONNECT, PRE, SAMPLE, CLR[7:0], RST
+```
+
+The analog top (`suktree`) is built from sg13_lv MOS devices, cap_cmim, rppd
+and rhigh resistors and kit standard cells. The channel slice (peak detector,
+comparator, reset switches and leaf switch) is drawn. The read sequencer
+(`readseq`) is synthesisable SystemVerilog.
+
+The operating conditions are listed below. Every figure of this datasheet is
+given at the three corners of the table unless a row names one.
+
+| Corner | Process | VDD | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | typical | 1.20 V | 27 C | typical |
+| ss | slow | 1.08 V | 0 C | worst-speed |
+| ff | fast | 1.32 V | 85 C | best-speed |
+
+## 2 Pins
+
+The pins of the analog top and of the sequencer are listed below.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| IN0 to IN7 | in | CR-RC pulses with 1 us peaking on a 0 V baseline, peaks 0.15 to 0.45 V |
+| IREF | in | 10 uA reference current flowing into the block |
+| VOUT | out | Held peak of the granted channel into the ADC (2 pF, sampled on the falling edge of SAMPLE) |
+| ADDR2 to ADDR0, VALID | out | Address of the granted channel, and its validity |
+| CONNECT, PRE | in | Close the granted leaf switch, or precharge the tree to VMID |
+| CLR0 to CLR7 | in | Clear the flag of a channel and discharge its hold |
+| RST | in | Reset of the arbiter's pointer bits |
+| CLK, RST_N | in (readseq) | 50 MHz sequencer clock, active-low reset |
+| SETTLE2 to SETTLE0 | in (readseq) | Static settling count, SETTLE + 1 cycles of CONNECT before SAMPLE falls |
+| SAMPLE | out (readseq) | ADC strobe, one cycle wide, the ADC samples on its falling edge |
+
+CONNECT, PRE, CLR0 to CLR7 and RST are driven by the sequencer, and VALID and
+ADDR2 to ADDR0 go back to it.
+
+## 3 Operation
+
+### 3.1 Channel
+
+A channel in IDLE holds HOLD at the baseline VBL through a switch and about
+100 kOhm of rhigh. When its input rises past HOLD less the comparator's
+threshold, the channel starts tracking: the baseline switch opens and the peak
+detector's PMOS common-source device charges HOLD. Once the input falls below
+the held peak by the threshold, FLAG is raised and charging stops, so a later
+pulse cannot add to a held peak. A read clears the flag and discharges HOLD to
+VSS, never into VBL. The channel then waits until its input is below VBL less
+the comparator's rising trip before it can track again, so the tail of a pulse
+that was read cannot trigger it twice.
+
+### 3.2 Arbitration
+
+Each of the seven mutex nodes passes the OR of its two requests upward and
+grants the winner of its mutex downward, gated by its own grant. The root's
+grant is tied high. A pointer bit per node serves the other side first when
+both request, and a grant is never withdrawn while its request holds. The
+leaf grants are one-hot, and `addrenc` turns them into ADDR and VALID. The
+lone-request latency from FLAG to a valid address is 2.11 ns at ss on the
+worst path (section 4).
+
+### 3.3 Read cycle
+
+The sequencer starts a read whenever VALID is high after its two-flop
+synchronizer. One read takes 9 + SETTLE cycles of 20 ns, as listed below.
+
+| Step | Cycles | Action |
+|---|---|---|
+| Synchronize | 2 | VALID passes two flip-flops and ADDR is latched |
+| Open precharge | 1 | PRE falls, the upper switches of the granted path stay closed |
+| Connect | SETTLE + 1 | CONNECT rises and the hold drives BUS and the buffer. SAMPLE is high in the last cycle. |
+| After sample | 1 | SAMPLE has fallen and the ADC has taken VOUT and ADDR |
+| Disconnect | 1 | CONNECT falls |
+| Clear | 2 | PRE rises and CLR of the latched address is high, the flag falls and the tree grants the next request |
+| Release | 1 | CLR falls and HOLD returns to VBL |
+
+PRE and CONNECT never overlap, and SAMPLE falls one cycle before CONNECT.
+With the default SETTLE of 3 a read takes 240 ns and SAMPLE falls 80 ns after
+CONNECT rises, so eight queued flags are read in about 2 us. RST_N low puts
+the outputs in their reset state (PRE high, CONNECT and SAMPLE low, every CLR
+and RST high).
+
+### 3.4 Sequencer
+
+The sequencer holds 24 flip-flops: two synchronize VALID and the rest run the
+read cycle from a clock gated by a latch and an AND gate. The gate opens while
+the synchronized VALID is high, while a read runs and in the first cycle after
+reset, so only the synchronizer and the gate see every clock edge between
+reads. It is placed and routed by the stock OpenROAD flow on ihp-sg13g2
+(`flow/seqflow.sh`) with a 5% derate. The routed figures are listed below,
+from the `seqflow` bench of the `.ci/run` of commit 8aeaac4.
+
+| Figure | Value |
+|---|---|
+| Routing and antenna violations | 0 |
+| Worst slack at slow (1.08 V, 125 C), setup and hold | 8.483 ns setup, 0.378 ns hold |
+| Worst slack at fast (1.32 V, -40 C), setup and hold | 9.259 ns setup, 0.128 ns hold |
+| Cell area, utilization | 2,665 um2 of cells, 49% of a 5,481 um2 core |
+| Power at typical (1.2 V, 25 C), one read per microsecond | 48.9 uW |
+
+Its own testbench (`seqtb`) compares every output with a reference model of
+the read cycle at each falling clock edge over 104 reads: every SETTLE value,
+queued grants, VALID falling and ADDR moving during a read, and reset in every
+step. It found no failure. With RST_N low and every input unknown, no output
+is unknown (`seqreset`).
+
+## 4 Electrical characteristics
+
+The rows of the specification are listed below with their limits and their
+worst value at each corner. The figures come from the `.ci/run` of commit
+8aeaac4 on a clean clone. "Extracted" marks the rows whose bench runs the
+drawn slice as extracted (the other blocks as schematics), "schematic" those
+whose bench holds no slice, "model" the figures of the Python model,
+"routed" those of the sequencer's routed netlist, and "logic" its Icarus
+testbenches. The margin is the distance of the worst corner from the limit.
+
+| Row | Limit | Source | tt | ss | ff | Margin |
+|---|---|---|---|---|---|---|
+| readout_tt, reads missing, extra or misaddressed | 0 | extracted | 0 | | | |
+| readout, the same at every corner | 0 | extracted | 0 | 0 | 0 | |
+| all_flags, eight flags at once | 0 | extracted | 0 | 0 | 0 | |
+| latency, lone flag to address | 6 ns, at ss | schematic | | 2.109 ns | | 3.89 ns |
+| peak_error, peaks 0.15 to 0.45 V | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.349 mV | 11.65 mV |
+| mismatch, 40 samples | 25 mV, at ss | extracted | | 7.45 mV | | 17.55 mV |
+| settling, 0.3 V steps into 2 pF to 1 mV | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns | 13.8 ns |
+| buffer_pm | 60 deg or more | schematic | 72.5 deg | 71.0 deg | 69.0 deg | 9.0 deg |
+| pd_pm, peak detector loop | 45 deg or more | extracted | 56.5 deg | 55.6 deg | 61.5 deg | 10.6 deg |
+| power, analog part, one event per microsecond | 400 uW, at tt | extracted | 344.7 uW | | | 55.3 uW (6.4 uW with the sequencer, section 8) |
+| droop over 10 us (stretch) | 1 mV, at ff | extracted | | | 0.860 mV | 0.14 mV |
+| model_agree | 3 mV | model against extracted | 0.314 mV | 0.310 mV | 0.427 mV | 2.57 mV |
+| seq_bench, failures | 0 | logic | 0 | | | |
+| seq_reset, unknown outputs | 0 | logic | 0 | | | |
+| seq_route, routing and antenna violations | 0 | routed | 0 | | | |
+| seq_slack_slow | 0 ns or more | routed | 0.378 ns | | | 0.378 ns |
+| seq_slack_fast | 0 ns or more | routed | 0.128 ns | | | 0.128 ns |
+| slice_peak_error, slice configuration | 15 mV | extracted, open (section 10) | 3.046 mV | 2.729 mV | 3.473 mV | 11.53 mV |
+
+The project's own rows are listed below. They hold the cases of the design
+review (the readout's queued and late reads, the comparator, the input-range
+margins, the baseline and the dead time).
+
+| Row | Limit | Source | tt | ss | ff | Margin |
+|---|---|---|---|---|---|---|
+| queued_error, eight 0.45 V peaks at once | 15 mV | extracted | 3.616 mV | 2.903 mV | 4.066 mV | 10.93 mV |
+| late_reads, eight 0.15 V peaks at SETTLE = 7 | 0 | extracted | 0 | 0 | 0 | |
+| late_error, the same reads | 15 mV | extracted | 2.787 mV | 3.008 mV | 3.424 mV | 11.58 mV |
+| chctl_states, wrong outputs | 0 | schematic | 0 | 0 | 0 | |
+| mutex, 28 skews through zero | 0 | schematic | 0 | 0 | 0 | |
+| address, lone flags on a wrong code | 0 | schematic | 0 | 0 | 0 | |
+| cmpr_trips | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV | 7.1 mV |
+| cmpr_trips_mismatch, 40 samples | 10 to 35 mV, at ss | schematic | | 11.9 to 31.6 mV | | 1.9 mV |
+| cmpr_hysteresis | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV | 1.00 mV |
+| cmpr_delay, 10 mV overdrive | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns | 42.3 ns |
+| baseline_error, reads next to clears | 15 mV | extracted | 2.866 mV | 2.871 mV | 3.900 mV | 11.10 mV |
+| baseline_missed | 0 | extracted | 0 | 0 | 0 | |
+| dead_time after a 0.45 V event | 4.3 us | extracted | 4.207 us | 4.182 us | 4.280 us | 0.020 us |
+| vbl_shift | 5 mV | extracted | 2.22 mV | 1.71 mV | 2.82 mV | 2.18 mV |
+| early_event, listed miss | 0 | extracted | 1 | 1 | 1 | open (section 10) |
+| ota_margin | 0.46 V or more | extracted | 0.629 V | 0.523 V | 0.576 V | 0.063 V |
+| cmpr_margin | 0.46 V or more | extracted | 0.642 V | 0.489 V | 0.833 V | 0.029 V |
+| buffer_margin | 0.46 V or more | extracted | 0.730 V | 0.548 V | 0.937 V | 0.088 V |
+| idle_error after 200 us idle | 15 mV, at ff | extracted | | | 4.215 mV | 10.79 mV |
+| hold_share, C_path / (C_hold + C_path) | 2.17 % | model | 1.527 % | 1.449 % | 1.618 % | 0.55 % |
+
+The peak error of every read of the readout bench (ten reads, peaks of 0.15
+to 0.45 V) is plotted below at each corner, with the model's prediction at
+0.15, 0.3 and 0.45 V. It falls with the peak, because the charge that the hold
+shares with the path, which sits near VMID, changes sign across the range.
+
+![Peak error against peak](plots/peak-error.png)
+
+The buffer's step response into 2 pF and its loop gain at 0.3 V in, from the
+`bufstep` and `bufac` benches (schematic), are plotted below.
+
+![Buffer step and loop gain](plots/buffer.png)
+
+The spread of the 120 reads of the mismatch bench (40 samples of three
+slices, the path, precharge and buffer at ss, extracted slice) is plotted
+below. The largest is 7.45 mV, against 25 mV.
+
+![Mismatch spread](plots/mismatch.png)
+
+## 5 Dead time and event loss
+
+The dead time of a channel runs from the start of its pulse to the end of
+WAIT, when the channel can track again. After a 0.45 V pulse it is limited by
+the pulse's own tail, which must fall below VBL less the comparator's rising
+trip. The baseline bench (extracted slice, with two clears on other channels
+just before) gives 4.207, 4.182 and 4.280 us at tt, ss and ff, against the 4.3 us of the design.
+A second event that starts within the dead time rides on the tail and is lost
+(the listed miss early_event in section 10).
+
+Event loss under Poisson arrivals on all eight channels comes from the model
+(`model` bench): an event-level simulation of 20,000 events a channel with a
+fixed seed, each taken as 0.45 V, with the dead time of the model's own exit
+deck (4.164, 4.073 and 4.259 us at tt, ss and ff), the flag delay, and one reader that takes
+12 cycles of 20 ns a read. The dead time is paralyzable, because a lost event's
+tail keeps the channel dead, and the simulation follows 1 - exp(-n t_dead)
+within 0.13 points. The queue adds almost nothing: at 100 kcps a channel the
+reader waits 26 ns on average. The loss at the typical corner is listed below
+and plotted after it.
+
+| Rate per channel | Events lost | 1 - exp(-n t_dead) | Reads of piled-up events |
+|---|---|---|---|
+| 1 kcps | 0.42 % | 0.42 % | 0.13 % |
+| 10 kcps | 4.07 % | 4.08 % | 1.39 % |
+| 50 kcps | 18.92 % | 18.80 % | 5.65 % |
+| 100 kcps | 34.16 % | 34.06 % | 8.97 % |
+| 200 kcps | 56.54 % | 56.52 % | 11.07 % |
+| 500 kcps | 87.53 % | 87.53 % | 6.44 % |
+
+At 100 kcps a channel the loss is 34.16, 33.57 and 34.81 % at tt, ss and ff.
+
+![Event loss against rate](plots/event-loss.png)
+
+## 6 Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in a
+transient, so the noise of a read is an estimate from `.noise` (model bench,
+KLU off). The hold keeps the noise that the tracking loop leaves on it when
+charging stops, taken as the noise at HOLD of a slice tracking a DC input with
+a thirtieth of the steepest tracking current, integrated from 1 kHz to
+10 GHz, the worst of 0.15, 0.3 and 0.45 V. The buffer adds its own noise and
+that of the path at VOUT, which the ADC's 2 pF samples. The two add in power.
+The kit's rppd resistors carry their thermal noise in `.noise`, which the bench
+checks on two in series at every corner. The estimates are listed below.
+
+| Figure (model, from `.noise`) | tt | ss | ff |
+|---|---|---|---|
+| kT/C of the hold | 28.8 uV | 26.2 uV | 33.1 uV |
+| Hold while tracking | 123.7 uV | 130.7 uV | 136.9 uV |
+| Buffer and path at VOUT | 325.4 uV | 328.2 uV | 331.8 uV |
+| Read noise, rms | 348.1 uV | 353.3 uV | 358.9 uV |
+
+The read noise is about 0.35 mV rms, small beside the peak error. No
+figure of section 4 includes noise, because a transient has none.
+
+## 7 Droop and the settling count
+
+A held peak droops while it waits for its read, and the wait of the last
+of eight queued flags grows with SETTLE. A lone read takes 9 + SETTLE cycles,
+and queued reads follow each other every SETTLE + 8 cycles, because the
+synchronizer of the next read overlaps the release of the last. The eighth of
+eight simultaneous flags is therefore sampled about (8 SETTLE + 61) cycles
+after the flags rise. The droop estimate below takes the hold's slope from the
+droop bench at ff and 85 C (extracted slice, 0.860 mV over 10 us, the
+specification's stretch row), where leakage is largest.
+
+| SETTLE | Lone read | Queued reads apart | Eighth read after FLAG | Droop at ff, estimate |
+|---|---|---|---|---|
+| 0 | 180 ns | 160 ns | 1.22 us | 0.10 mV |
+| 1 | 200 ns | 180 ns | 1.38 us | 0.12 mV |
+| 3 | 240 ns | 220 ns | 1.70 us | 0.15 mV |
+| 5 | 280 ns | 260 ns | 2.02 us | 0.17 mV |
+| 7 | 320 ns | 300 ns | 2.34 us | 0.20 mV |
+
+The all-flags bench reads eight 0.15 V peaks at SETTLE = 7, the last about
+3.1 us after its peak, within 2.787, 3.008 and 3.424 mV at tt, ss and ff (own row late_error),
+and eight 0.45 V peaks at SETTLE = 3 within 3.616, 2.903 and 4.066 mV (own row
+queued_error). Between the first and the eighth 0.45 V read the error grows by
+about 0.55 mV at tt, which is more than droop alone, because the input pair's
+coupling into HOLD continues while the pulse falls.
+
+## 8 Power
+
+The supply power at tt with one event per microsecond is listed below. The
+analog part comes from the readout bench, whose sequencer runs in d_cosim and
+draws nothing from VDD, so the sequencer's power comes from the stock flow:
+OpenSTA on the routed netlist with the switching of a gate-level run at one
+read per microsecond (section 3.4).
+
+| Part | Power at tt | Source |
+|---|---|---|
+| Analog part (row power) | 344.7 uW | readout bench, extracted slice |
+| Read sequencer | 48.9 uW | seqflow, routed netlist |
+| Total, against 400 uW | 393.6 uW | |
+
+The analog blocks draw the currents below at tt, schematic. The bias cell and
+the buffer come from the `biasop` bench at commit 8aeaac4 (`signoff sim
+signoff/suktree.toml biasop --corner tt`), the comparator and the OTA from
+operating points of those cells alone in earlier runs of the same netlists.
+
+| Block | Current |
+|---|---|
+| Bias cell, with IREF and the ladder | 61.8 uA |
+| Buffer | 93.8 uA |
+| Comparator, CMP low and high, each channel | 5.7 uA, 7.6 uA |
+| Peak detector OTA, each channel | about 9 uA |
+
+## 9 Area and layout
+
+The channel slice is drawn in Magic from the kit's device generators
+(`layout/slice.tcl`). It is 60 um wide and 3,819.3 um2, against the 4,000 um2
+of the plan. The OTA's input pair is drawn in common centroid in its own
+n-well tied to its common source, the comparator's pair in common centroid in
+a well on its own common source, and the 5 pF MIM lies over the devices with
+its bottom plate on VSS. VDD, VSS, VBP, VBN and VBL run across the cell on
+Metal3, so slices abut. The slice passes signoff's DRC with no error and its
+LVS matches. The kit's LU.b distance and the wide-metal spacing, measured by
+the project's own scripts, show no violation.
+
+![Layout of the slice](slice-layout.png)
+
+The rest of the IP (bias, channel controllers, arbiter, switches, precharge,
+buffer) is not drawn, so no area of the whole block is given. The sequencer's
+placed and routed area from the stock flow is given in section 3.4.
+
+## 10 Limits not met
+
+Every row of the specification is built and judged. The items below stay
+open in `signoff/pending`, with their reasons.
+
+| Item | Figure | Reason |
+|---|---|---|
+| slice_peak_error (slice configuration) | 3.05, 2.73 and 3.48 mV at tt, ss and ff, against 15 mV | Open with a `tool:` reason. Its bench reads the drawn slice through a tree path whose other blocks stay schematics, so signoff counts the row as met only on the schematic. The same deck with the extracted slice stands in. |
+| early_event (own row, listed miss) | 1 event lost at every corner | A 0.18 V event 4.0 us after a 0.45 V event on the same channel falls inside the dead time and is lost, as the tail rejection intends. The readout bench's second event at 4.5 us is read. |
+
+The design targets of the plan that are not reached are listed below. No
+row of the specification depends on them.
+
+| Target | Plan | Reached | Consequence |
+|---|---|---|---|
+| Buffer GBW | 30 MHz | 28.5 MHz at ff with 0.1 V in | Settling and phase margin hold |
+| Buffer DC gain | 66 dB | 65 dB at ff, 63 dB at ff with 1.08 V | Its offset and gain error stay under 0.3 mV (model) |
+| Supply currents | OTA 4 uA, comparator 3 uA, buffer 80 uA | about 9 uA, 5.7 to 7.6 uA, about 93 uA at tt | The power row holds |
+| Comparator delay on a pulse's tail | 80 ns | 130 ns at ss on a 60 mV/us ramp | The dead time holds, because the exit level is about 78 mV at ff |
+| Baseline VBL | 0.1 V | 110, 118 and 102 mV at tt, ss and ff | See below |
+| Sequencer power | about 20 uW | 48.9 uW at tt | The IP stays within 400 uW |
+| Charge-sharing term at ff, 0.45 V | -3.8 mV | -5.2 mV (model), because the path sits below VMID after PRE falls | The peak error holds with over 11 mV of margin |
+
+VBL stays at 0.1 V or more at every corner so that the exit level after a
+0.45 V event stays above 75 mV at ff. The baseline and the levels that follow
+from it are listed below, from VBL of the `biasop` bench (`signoff sim
+signoff/suktree.toml biasop --corner C` at commit 8aeaac4) and the
+comparator's trips at HOLD = 0.1 V of the `cmpr` bench in the CI run of that
+commit, both schematic. A channel in
+IDLE starts tracking once its input rises past VBL less the falling trip, and
+leaves WAIT after a read once its input is below VBL less the rising trip. A
+pulse whose peak lies between the trigger level and VBL is read as VBL.
+
+| Level | tt | ss | ff |
+|---|---|---|---|
+| Baseline VBL | 110.1 mV | 117.9 mV | 102.2 mV |
+| Trigger level, VBL less the falling trip | 91.5 mV | 98.0 mV | 84.8 mV |
+| Exit level, VBL less the rising trip | 87.0 mV | 93.3 mV | 80.6 mV |
