@@ -69,12 +69,14 @@ read_figure() {
     echo "$value"
 }
 
+# It runs in a command substitution, where bash drops set -e, so every
+# figure read here stops it on its own.
 worst_slack() {
     local constrained setup hold
-    constrained=$(read_figure "$1" constrained)
+    constrained=$(read_figure "$1" constrained) || exit 1
     [ "$constrained" = 1 ] || fail "unconstrained or unclocked paths at $1, see $work/timing_$1.log"
-    setup=$(read_figure "$1" setup)
-    hold=$(read_figure "$1" hold)
+    setup=$(read_figure "$1" setup) || exit 1
+    hold=$(read_figure "$1" hold) || exit 1
     # An unconstrained design reports a slack of about 1e30.
     awk -v s="$setup" -v h="$hold" 'BEGIN { w = (s < h) ? s : h; if (w > 1000) exit 1; printf "%.3f\n", w }' \
         || fail "no timed path at $1"
