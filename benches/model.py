@@ -86,6 +86,14 @@ def microseconds(name, value):
     return f".param {name}={value * 1e6:.6g}u\n"
 
 
+def write_table(path, rows, digits):
+    with open(path, "w", newline="") as handle:
+        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
+        writer.writeheader()
+        for row in rows:
+            writer.writerow({key: f"{value:.{digits}g}" for key, value in row.items()})
+
+
 # ------------------------------------------------------------ parameters
 
 def capacitances(runs, deck="cap"):
@@ -156,11 +164,7 @@ def loss_table(dead_time, flag_delay, folder):
             "piled_pct": 100 * traffic.pileup,
             "mean_wait_ns": 1e9 * sum(traffic.waits) / len(traffic.waits),
         })
-    with open(folder / "loss.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.4g}" for key, value in row.items()})
+    write_table(folder / "loss.csv", rows, 4)
     return rows
 
 
@@ -205,11 +209,7 @@ def model_bench(runs):
         listed = ", ".join(f"{name} {value * 1e3:+.3f}" for name, value in terms.items())
         print(f"peak {peak:.4f} V (slice {slice_name}): transistors {measured * 1e3:+.3f} mV, "
               f"model {predicted * 1e3:+.3f} mV ({listed})")
-    with open(runs.folder / "terms.csv", "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=list(rows[0]))
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: f"{value:.5g}" for key, value in row.items()})
+    write_table(runs.folder / "terms.csv", rows, 5)
     print(f"agree_mv = {1e3 * worst:.4f}")
 
     # Noise at the falling edge of SAMPLE

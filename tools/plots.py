@@ -47,6 +47,12 @@ def save(figure, path, source, run):
     print(f"wrote {path}")
 
 
+def pairs(path, pattern):
+    """The two numbers of every line of a log that the pattern matches"""
+    return [(float(match[1]), float(match[2]))
+            for match in map(pattern.match, need(path).read_text().splitlines()) if match]
+
+
 def table(path, columns):
     data = np.loadtxt(need(path), skiprows=1)
     if data.ndim != 2 or data.shape[1] < columns:
@@ -58,20 +64,12 @@ def table(path, columns):
 def peak_error(spec, out, run):
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        points = []
-        for line in need(spec / "readout" / corner / "post.log").read_text().splitlines():
-            match = READ.match(line)
-            if match:
-                points.append((float(match[1]), float(match[2])))
+        points = pairs(spec / "readout" / corner / "post.log", READ)
         if not points:
             raise MissingOutput(f"readout {corner}: no read in post.log")
         peak, error = np.array(sorted(points)).T
         axes.plot(peak, error, "o-", color=COLOURS[corner], label=f"{corner}, readout")
-        predicted = []
-        for line in need(spec / "model" / corner / "command.log").read_text().splitlines():
-            match = MODEL.match(line)
-            if match:
-                predicted.append((float(match[1]), float(match[2])))
+        predicted = pairs(spec / "model" / corner / "command.log", MODEL)
         if len(predicted) != 3:
             raise MissingOutput(f"model {corner}: {len(predicted)} peaks in command.log, not 3")
         peak, error = np.array(predicted).T
