@@ -12,7 +12,8 @@ NETLISTS := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMS))
 CONFIG   := signoff/suktree.toml
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
-LAYOUT   := $(BUILD)/layout/slice.gds
+DRAWN    := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
+LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
 .PHONY: all netlists rtl seq layout extract rules picture plots test pytest signoff readout crossings clean
 
@@ -48,39 +49,42 @@ seq: rtl
 # ------------------------------------------------------------------- layout
 # Magic returns 0 after a script error, so its log is searched. It leaves the
 # resistor marker layers out of the GDS, and gds_marks.py adds them.
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-$(LAYOUT): layout/slice.tcl tools/gds_marks.py
-	@rm -rf $(@D) && mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/slice.tcl </dev/null >$(@D)/magic.log 2>&1
-	@! grep -i 'error' $(@D)/magic.log || (rm -f $@; false)
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl tools/gds_marks.py
+	@rm -rf $(@D)/$* && mkdir -p $(@D)/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null >$(@D)/$*/magic.log 2>&1
+	@! grep -i 'error' $(@D)/$*/magic.log || (rm -f $@; false)
 	@test -s $@ || (echo "$@: Magic wrote no GDS" >&2; false)
 	$(KLAYOUT) tools/gds_marks.py $@
 
-# Extracted slice for the whole-circuit decks: the matched netlist from
-# signoff, with the fingers of each device merged into one
-EXTRACTED := $(BUILD)/extracted/slice.spice
-MERGED    := $(BUILD)/extracted/slice.merged.spice
+# Extracted cells for the whole-circuit decks: the matched netlist from
+# signoff, with the fingers of each device merged into one. One extraction
+# at a time, because they share signoff's work folder.
+MERGED := $(DRAWN:%=$(BUILD)/extracted/%.merged.spice)
 
 extract: $(MERGED)
 
-$(MERGED): $(LAYOUT) $(NETLISTS) tools/merge_fingers.py
-	signoff extract signoff/slice.toml slice
-	$(PYTHON) tools/merge_fingers.py $(EXTRACTED) $@
+.NOTPARALLEL: extract
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(NETLISTS) tools/merge_fingers.py
+	signoff extract signoff/core.toml $*
+	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
 # Picture of the drawn slice for the documents, committed with its generator
-picture: $(LAYOUT)
-	$(KLAYOUT) tools/layout_png.py $(LAYOUT) doc/slice-layout.png
+picture: $(LAYOUTS)
+	$(KLAYOUT) tools/layout_png.py $(BUILD)/layout/slice.gds doc/slice-layout.png
 
 # Datasheet curves from the outputs of a whole signoff run of suktree.toml
 RUN ?= signoff run of this checkout
 plots:
 	$(PYTHON) tools/plots.py $(BUILD)/signoff/suktree doc/plots "$(RUN)"
 
-# Own measurements of LU.b and the wide-metal spacing on the drawn slice
-rules: $(LAYOUT)
-	$(KLAYOUT) tools/latchup.py $(LAYOUT)
-	$(KLAYOUT) tools/widespace.py $(LAYOUT)
+# Own measurements of LU.b and the wide-metal spacing on every drawn cell
+rules: $(LAYOUTS)
+	@status=0; for gds in $(LAYOUTS); do \
+	    $(KLAYOUT) tools/latchup.py $$gds || status=1; \
+	    $(KLAYOUT) tools/widespace.py $$gds || status=1; \
+	done; exit $$status
 
 # ---------------------------------------------------------------------- tests
 test: all pytest rules signoff
@@ -91,7 +95,7 @@ pytest:
 # Both configurations run, and either one failing fails the target.
 signoff: all
 	@status=0; \
-	signoff run signoff/slice.toml || status=1; \
+	signoff run signoff/core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
 

@@ -1,0 +1,200 @@
+# ------------------------------------------------------------------- draw.tcl
+# Drawing primitives shared by the cell scripts
+# ---------------------------------------------------------------------------
+
+# --------------------------------------------------------------- cell frame
+# A cell is drawn in build/layout/NAME/ and its GDS written beside that folder.
+proc begin {name} {
+    global out taps track extent
+    set out build/layout/$name
+    file mkdir $out
+    cellname rename (UNNAMED) $name
+    load $name
+    snap internal
+    drc off
+    set taps   {}
+    set track  {}
+    set extent {}
+}
+
+proc finish {name} {
+    global out
+    cd $out
+    writeall force $name
+    gds write ../$name.gds
+    quit -noprompt
+}
+
+# --------------------------------------------------------------- primitives
+proc grid {v} { return [format %.3f [expr {round($v * 200.0) / 200.0}]] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    paint $layer
+}
+
+proc via {layer x y} { rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}] }
+
+proc pin {name layer x1 y1 x2 y2} {
+    box values [grid $x1] [grid $y1] [grid $x2] [grid $y2]
+    label $name c $layer
+    port make
+}
+
+# One generated cell per parameter set, placed by its origin
+set made {}
+proc place {inst type x y params {orient 0}} {
+    global made
+    set key "$type $params"
+    if {![dict exists $made $key]} {
+        box values -200 -200 -200 -200
+        magic::gencell sg13g2::$type tmp {*}$params
+        dict set made $key [instance list celldef tmp]
+        select cell tmp
+        delete
+    }
+    getcell [dict get $made $key] $orient child 0 0 parent [grid $x]um [grid $y]um
+    identify $inst
+    select clear
+}
+
+# Kit standard cell from the kit's GDS, read once with its layers kept
+set stdlib_read 0
+proc stdcell {inst type x y {orient 0}} {
+    global stdlib_read env
+    if {!$stdlib_read} {
+        set here [cellname list self]
+        gds readonly true
+        gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+        load $here
+        set stdlib_read 1
+    }
+    box values [grid $x] [grid $y] [grid $x] [grid $y]
+    getcell $type $orient child 0 0 parent [grid $x]um [grid $y]um
+    identify $inst
+    select clear
+}
+
+# ------------------------------------------------------------------ channels
+# Each channel holds a lower group of tracks for the strips of the row below
+# and an upper group for the gates of the row above, so that their M2 stubs
+# never meet. A "-" leaves a track empty between nets that must not couple.
+set pitch 0.42
+proc channel {name ybase lower upper} {
+    global track pitch
+    set y $ybase
+    foreach net $lower {
+        if {$net ne "-"} { dict set track $name:l:$net $y }
+        set y [expr {$y + $pitch}]
+    }
+    set y [expr {$y + 0.21}]
+    foreach net $upper {
+        if {$net ne "-"} { dict set track $name:u:$net $y }
+        set y [expr {$y + $pitch}]
+    }
+    return [expr {$y - $pitch}]
+}
+
+proc reach {key x} {
+    global extent
+    if {[dict exists $extent $key]} {
+        lassign [dict get $extent $key] lo hi
+        dict set extent $key [list [expr {min($lo, $x)}] [expr {max($hi, $x)}]]
+    } else {
+        dict set extent $key [list $x $x]
+    }
+}
+
+proc stub {x y key} {
+    global track
+    set ty [dict get $track $key]
+    if {$ty > $y} { rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$ty + 0.15}]
+    } else {        rect metal2 [expr {$x - 0.1}] [expr {$ty - 0.15}] [expr {$x + 0.1}] $y }
+    via via2 $x $ty
+    reach $key $x
+}
+
+# Device with its strips wired up into channel above and gates down into
+# channel below; "-" leaves a strip or gate to the device itself
+proc device {inst type w l nf x y above below strips gates} {
+    set params [list w $w l $l nf $nf topc 0 botc 1]
+    set p [expr {$l + 0.38}]
+    set top [expr {$w / 2.0 - 0.05}]
+    set bottom [expr {-$w / 2.0 - 0.15}]
+
+    # Narrow devices: the kit generator puts the gate contact too close to
+    # the source and drain metal, so it is moved out
+    if {$w <= 0.5 && $l < 0.2} {
+        lappend params gate_to_polycont 0.35
+        lassign [dict get {0.15 {0.245 -0.345} 0.3 {0.205 -0.385} 0.5 {0.28 -0.485}} $w] top bottom
+        if {$w < 0.3} { set p 0.57 }
+    }
+    # Short fingers: adjacent gate contacts would touch, so they are joined
+    if {$l < 0.2 && $nf > 1} { lappend params conn_gates 1 }
+    place $inst sg13_lv_$type $x $y $params
+
+    for {set k 0} {$k <= $nf} {incr k} {
+        set net [lindex $strips $k]
+        if {$net eq "-"} continue
+        set sx [expr {$x + ($k - $nf / 2.0) * $p}]
+        if {$w < 0.5} {
+            rect metal1 [expr {$sx - 0.1}] [expr {$y + $top - 0.1}] [expr {$sx + 0.1}] [expr {$y + $top + 0.3}]
+        }
+        stub $sx [expr {$y + $top}] $above:l:$net
+        tie $above $net $sx
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        set net [lindex $gates $k]
+        if {$net eq "-"} continue
+        stub [expr {$x + ($k + 0.5 - $nf / 2.0) * $p}] [expr {$y + $bottom}] $below:u:$net
+    }
+}
+
+proc tracks {} {
+    global track extent width
+    dict for {key y} $track {
+        if {![dict exists $extent $key]} continue
+        lassign [dict get $extent $key] lo hi
+        if {$hi - $lo < 0.5} { set lo [expr {($lo + $hi) / 2 - 0.25}]; set hi [expr {$lo + 0.5}] }
+        rect metal3 [expr {$lo - 0.15}] [expr {$y - 0.1}] [expr {$hi + 0.15}] [expr {$y + 0.1}]
+    }
+}
+
+# Vertical M4 joining every listed track of a net, optionally down to the
+# bottom edge as a pin
+proc riser {net x keys {pin 0}} {
+    global track
+    set ys {}
+    foreach key $keys {
+        lappend ys [dict get $track $key]
+        reach $key $x
+        via via3 $x [dict get $track $key]
+    }
+    set lo [expr {[tcl::mathfunc::min {*}$ys] - 0.15}]
+    set hi [expr {[tcl::mathfunc::max {*}$ys] + 0.15}]
+    if {$pin} {
+        set lo 0
+        pin $net metal4 [expr {$x - 0.1}] 0 [expr {$x + 0.1}] 0.4
+    }
+    rect metal4 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    return $hi
+}
+
+# Tap strip along a channel, with M1 on its contacts; stubs of its own net
+# are tied to it where they cross
+proc tap {channel net type x1 x2 y} {
+    global taps
+    dict lappend taps $channel:$net [list $x1 $x2 $y]
+    rect ${type}subdiff $x1 [expr {$y - 0.22}] $x2 [expr {$y + 0.22}]
+    rect ${type}subdiffcont [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect metal1 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+}
+
+proc tie {channel net x} {
+    global taps
+    if {![dict exists $taps $channel:$net]} return
+    foreach span [dict get $taps $channel:$net] {
+        lassign $span x1 x2 y
+        if {$x > $x1 + 0.2 && $x < $x2 - 0.2} { via via1 $x $y }
+    }
+}
