@@ -214,11 +214,15 @@ def value_at(time, volts, when):
     return float(np.interp(when, time, volts))
 
 
+def maxima(time, volts):
+    """Indices of the local maxima above the floor."""
+    return np.nonzero((volts[1:-1] >= volts[:-2]) & (volts[1:-1] > volts[2:]) & (volts[1:-1] > PEAK_FLOOR))[0] + 1
+
+
 def peaks(time, volts, channel):
-    """Local maxima above the floor, one per event."""
+    """Local maxima above the floor that no larger value within the window hides."""
     found = []
-    candidates = np.nonzero((volts[1:-1] >= volts[:-2]) & (volts[1:-1] > volts[2:]) & (volts[1:-1] > PEAK_FLOOR))[0] + 1
-    for index in candidates:
+    for index in maxima(time, volts):
         window = (time > time[index] - PEAK_WINDOW) & (time < time[index] + PEAK_WINDOW)
         if volts[index] >= volts[window].max():
             if not found or time[index] - found[-1].time > PEAK_WINDOW:
@@ -226,27 +230,52 @@ def peaks(time, volts, channel):
     return found
 
 
+def applied_peaks(time, deck):
+    """Every local maximum of the sources that the deck applies, pile-ups included."""
+    sources = deck.sources(time)
+    return [Peak(channel, float(time[index]), float(sources[channel][index]))
+            for channel in range(CHANNELS) for index in maxima(time, sources[channel])]
+
+
+def pin_peak(table, peak):
+    """The input pin's own peak near an applied one, or None where it has none there."""
+    time = table["time"]
+    volts = column(table, f"in{peak.channel}")
+    near = np.nonzero(np.abs(time - peak.time) < PEAK_TOLERANCE_S)[0]
+    if len(near) == 0:
+        return None
+    index = near[np.argmax(volts[near])]
+    if index in (0, len(time) - 1) or volts[index] < volts[index - 1] or volts[index] <= volts[index + 1]:
+        return None
+    if abs(volts[index] - peak.volts) >= PEAK_TOLERANCE_V:
+        return None
+    return Peak(peak.channel, float(time[index]), float(volts[index]))
+
+
 # ------------------------------------------------------------- whole table
 
 def check_complete(table, deck):
-    """The table must reach the deck's stop time and hold every peak that it applies."""
+    """The table must reach the deck's stop time and hold every peak that it applies.
+
+    Returns the input pins' peaks, one for each peak of the sources, so that a
+    peak that a larger pile-up follows within the window is kept."""
     time = table["time"]
     if time[-1] < deck.stop - STOP_TOLERANCE_S:
         raise MeasureError(f"the table stops at {time[-1] * 1e6:.4f} us, before the deck's stop time of {deck.stop * 1e6:.4f} us")
-    sources = deck.sources(time)
+    applied = applied_peaks(time, deck)
+    found = []
+    for peak in applied:
+        pin = pin_peak(table, peak)
+        if pin is None:
+            raise MeasureError(f"the table misses the {peak.volts:.3f} V peak of IN{peak.channel}"
+                               f" at {peak.time * 1e6:.4f} us that the deck applies")
+        found.append(pin)
     for channel in range(CHANNELS):
-        applied = peaks(time, sources[channel], channel)
-        found = peaks(time, column(table, f"in{channel}"), channel)
-        for peak in applied:
-            near = [other for other in found if abs(other.time - peak.time) < PEAK_TOLERANCE_S
-                    and abs(other.volts - peak.volts) < PEAK_TOLERANCE_V]
-            if not near:
-                raise MeasureError(f"the table misses the {peak.volts:.3f} V peak of IN{channel}"
-                                   f" at {peak.time * 1e6:.4f} us that the deck applies")
-        for peak in found:
-            if not any(abs(other.time - peak.time) < PEAK_TOLERANCE_S for other in applied):
+        for peak in peaks(time, column(table, f"in{channel}"), channel):
+            if not any(other.channel == channel and abs(other.time - peak.time) < PEAK_TOLERANCE_S for other in applied):
                 raise MeasureError(f"the table has a {peak.volts:.3f} V peak on IN{channel}"
                                    f" at {peak.time * 1e6:.4f} us that the deck does not apply")
+    return found
 
 
 # ------------------------------------------------------------------- reads
@@ -307,9 +336,7 @@ def overlaps(table, supply):
 
 
 def outcome(table, supply, deck):
-    check_complete(table, deck)
-    time = table["time"]
-    all_peaks = [peak for channel in range(CHANNELS) for peak in peaks(time, column(table, f"in{channel}"), channel)]
+    all_peaks = check_complete(table, deck)
     all_reads = reads(table, supply)
     missing, extra = match(all_peaks, all_reads)
     return Outcome(all_reads, missing, extra, overlaps(table, supply))

@@ -112,6 +112,13 @@ def test_lost_first_peak_leaves_the_read_on_the_second():
     assert result.faults == 1
 
 
+def test_peak_before_a_larger_pile_up_is_kept():
+    result = run("pile_up.dat", "pile_up.sp")
+    assert [round(read.peak.volts, 3) for read in result.reads] == [0.299, pytest.approx(0.541, abs=0.002)]
+    assert [round(read.error * 1e3, 1) for read in result.reads] == [2.0, -3.0]
+    assert result.faults == 0
+
+
 # ----------------------------------------------------------- deck events
 
 def test_deck_events_and_stop_time():

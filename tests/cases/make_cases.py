@@ -108,6 +108,15 @@ def main():
     second = (crrc(time, 0.2e-6, 0.30) + crrc(time, 2.7e-6, 0.20))[time > 3e-6].max()
     write("lost_first.dat", *table([(4.5e-6, 5, second + 0.002)], lost, end=end))
 
+    # channel 2 is read on a 0.299 V peak before a pile-up rises past it
+    # 1.2 us later, and is read again on the pile-up
+    piled = [(0.5e-6, 2, 0.299), (1.9e-6, 2, 0.35)]
+    end = 5.0e-6
+    deck("pile_up.sp", piled, end)
+    time = np.arange(0, end + STEP / 2, STEP)
+    top = (crrc(time, 0.5e-6, 0.299) + crrc(time, 1.9e-6, 0.35))[time > 2e-6].max()
+    write("pile_up.dat", *table([(2.3e-6, 2, 0.299 + 0.002), (4.5e-6, 2, top - 0.003)], piled, end=end))
+
     text = (HERE / "two_reads.dat").read_text().split("\n")
     text[41] = text[41].replace(text[41].split()[3], "nan?", 1)
     (HERE / "garbled.dat").write_text("\n".join(text[:200]))
