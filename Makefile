@@ -15,7 +15,7 @@ KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists rtl seq layout extract rules picture plots test pytest signoff readout crossings clean
+.PHONY: all netlists rtl seq layout extract rules picture plots test pytest signoff readout crossings stress clean
 
 all: netlists rtl layout extract
 
@@ -116,6 +116,19 @@ crossings: all
 	  cat $(BUILD)/signoff/crossings/spec/table.md && echo && \
 	  echo "Verdict: $$(tail -n 1 $(BUILD)/crossings.log)"; } >doc/crossings.md || status=1; \
 	tail -n 1 $(BUILD)/crossings.log; exit $$status
+
+# Seeded stress runs of the whole circuit, outside CI: five seeds at tt, ss
+# and ff, and the first at ff with 1.08 V. The table lists every run,
+# failures too, and the target fails when a run did not end with a table.
+JOBS   ?= 2
+SEEDS  := 1 2 3 4 5
+STRESS := $(BUILD)/stress
+stress: all
+	-signoff sim signoff/stress.toml $(SEEDS:%=stress%) --corner tt,ss,ff -j $(JOBS) --out $(STRESS)/main >$(BUILD)/stress.log 2>&1
+	-signoff sim signoff/stress.toml stress1 --corner ff_low --out $(STRESS)/low >>$(BUILD)/stress.log 2>&1
+	$(PYTHON) benches/stress.py table --out doc/stress.md --command "make stress" \
+	    $(foreach s,$(SEEDS),$(foreach c,tt:1.2 ss:1.08 ff:1.32,$(s):$(subst :,:,$(c)):$(STRESS)/main/spec/stress$(s)/$(word 1,$(subst :, ,$(c))))) \
+	    1:ff_low:1.08:$(STRESS)/low/spec/stress1/ff_low
 
 clean:
 	rm -rf $(BUILD)

@@ -60,9 +60,14 @@ let gnt5 = v(xdut.gnt5)
 let gnt6 = v(xdut.gnt6)
 let gnt7 = v(xdut.gnt7)
 
-linearize v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
+* grants on the simulator's own time points, where an overlap shorter
+* than the linearized grid still shows
 set wr_singlescale
 set wr_vecnames
+wrdata grants.dat gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
+
+* the rest on a 0.5 ns grid for the read parser
+linearize v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
 wrdata allflags.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout) v(sample) v(addr0) v(addr1) v(addr2) v(valid) gnt0 gnt1 gnt2 gnt3 gnt4 gnt5 gnt6 gnt7
 .endc
 .end

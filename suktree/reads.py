@@ -335,11 +335,15 @@ def overlaps(table, supply):
     return ([float(time[0])] if both[0] else []) + [float(time[index]) for index in starts]
 
 
-def outcome(table, supply, deck):
+def outcome(table, supply, deck, grants=None):
+    """grants: the leaf grants on the simulator's own time points, where
+    overlaps are counted; the table's own grants stand in without it."""
     all_peaks = check_complete(table, deck)
     all_reads = reads(table, supply)
     missing, extra = match(all_peaks, all_reads)
-    return Outcome(all_reads, missing, extra, overlaps(table, supply))
+    if grants is not None and grants["time"][-1] < table["time"][-1] - STOP_TOLERANCE_S:
+        raise MeasureError(f"the grants stop at {grants['time'][-1] * 1e6:.4f} us, before the table")
+    return Outcome(all_reads, missing, extra, overlaps(table if grants is None else grants, supply))
 
 
 # --------------------------------------------------------------- reporting
@@ -379,6 +383,7 @@ def main(argv=None):
     parser.add_argument("bench", choices=["readout", "allflags"])
     parser.add_argument("table")
     parser.add_argument("--deck", required=True, help="the deck that wrote the table")
+    parser.add_argument("--grants", required=True, help="the leaf grants on the simulator's own time points")
     parser.add_argument("--supply", type=float, required=True)
     parser.add_argument("--part", type=part_option, action="append", default=[],
                         help="PREFIX:START, figures of the events from START on under PREFIX")
@@ -386,7 +391,7 @@ def main(argv=None):
     parts = sorted(options.part or [("", 0.0)], key=lambda part: part[1])
     try:
         deck = read_deck(options.deck)
-        result = outcome(load_table(options.table), options.supply, deck)
+        result = outcome(load_table(options.table), options.supply, deck, load_table(options.grants))
     except MeasureError as error:
         print(f"reads: {error}", file=sys.stderr)
         return 2

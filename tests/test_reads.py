@@ -19,8 +19,9 @@ def run(name, deck="two_reads.sp"):
     return reads.outcome(reads.load_table(CASES / name), 1.2, reads.read_deck(CASES / deck))
 
 
-def main(name, deck="two_reads.sp", *extra):
-    return reads.main(["readout", str(CASES / name), "--deck", str(CASES / deck), "--supply", "1.2", *extra])
+def main(name, deck="two_reads.sp", *extra, grants=None):
+    return reads.main(["readout", str(CASES / name), "--deck", str(CASES / deck), "--supply", "1.2",
+                       "--grants", str(CASES / (grants or name)), *extra])
 
 
 # ----------------------------------------------------------- known answers
@@ -76,6 +77,23 @@ def test_overlapping_grants_are_counted():
     assert len(run("overlap.dat").overlaps) == 1
     assert run("overlap.dat").overlaps[0] == pytest.approx(2.1e-6, abs=11e-9)
     assert run("no_overlap.dat").overlaps == []
+
+
+def test_overlap_between_grid_points_is_counted_on_the_simulator_points():
+    table = reads.load_table(CASES / "no_overlap.dat")
+    deck = reads.read_deck(CASES / "two_reads.sp")
+    assert reads.outcome(table, 1.2, deck).overlaps == []
+    short = reads.outcome(table, 1.2, deck, reads.load_table(CASES / "short_overlap_grants.dat"))
+    assert short.overlaps == [pytest.approx(2.1498e-6, abs=1e-12)]
+    clean = reads.outcome(table, 1.2, deck, reads.load_table(CASES / "simulator_grants.dat"))
+    assert clean.overlaps == []
+
+
+def test_grants_that_stop_early_fail():
+    table = reads.load_table(CASES / "two_reads.dat")
+    deck = reads.read_deck(CASES / "two_reads.sp")
+    with pytest.raises(reads.MeasureError, match="grants stop"):
+        reads.outcome(table, 1.2, deck, reads.load_table(CASES / "cut.dat"))
 
 
 def test_address_that_is_not_the_grant_is_a_fault():

@@ -89,6 +89,16 @@ def main():
     write("no_overlap.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
                                    grants=[(1.9e-6, 2.1e-6, 3), (2.15e-6, 3.2e-6, 5)]))
 
+    # grants on uneven simulator points: channel 5 rises 0.2 ns before
+    # channel 3 falls, between two points of the 10 ns grid
+    points = np.array([0, 1.9e-6, 1.9001e-6, 2.1497e-6, 2.1498e-6, 2.1499e-6, 2.1500e-6, 2.1501e-6, 3.2e-6, 3.2001e-6, END])
+    for name, fall in (("short_overlap_grants.dat", 2.15e-6), ("simulator_grants.dat", 2.1498e-6)):
+        rise = 2.1498e-6
+        grants = {f"gnt{channel}": np.zeros_like(points) for channel in range(8)}
+        grants["gnt3"] = np.where((points >= 1.9001e-6) & (points < fall), SUPPLY, 0.0)
+        grants["gnt5"] = np.where((points >= rise + (fall == rise) * 1e-10) & (points < 3.2001e-6), SUPPLY, 0.0)
+        write(name, points, grants)
+
     # the address says channel 5 while the leaf grant of channel 4 is high
     write("wrong_grant.dat", *table([(2.0e-6, 3, 0.45), (3.0e-6, 5, 0.15)], events,
                                     grants=[(1.8e-6, 2.04e-6, 3), (2.8e-6, 3.04e-6, 4)]))
