@@ -15,9 +15,10 @@ iref vdd  iref 10u
 *   c1  0.45 V at 1.3, read at 4.81, so that its clear falls as a leaves WAIT
 *   a2  0.3 V at 5.3, after a has left WAIT, read at 7.0
 *   c2  0.18 V at 5.3, 4.0 us after c1 and inside its dead time
+*   b2  80 mV at 5.23, 0.5 us after b's clear, below the settled trigger level
 .func pulse(height, start) {height*((time - start)/1u)*exp(1 - (time - start)/1u)*(time > start)}
 bsrca srca 0 v = pulse(0.45, 0.8u) + pulse(0.3, 5.3u)
-bsrcb srcb 0 v = pulse(0.15, 2.69u)
+bsrcb srcb 0 v = pulse(0.15, 2.69u) + pulse(0.08, 5.23u)
 bsrcc srcc 0 v = pulse(0.45, 1.3u) + pulse(0.18, 5.3u)
 xrina srca ina 0 rppd w=1u l=3.6u
 xrinb srcb inb 0 rppd w=1u l=3.6u
@@ -91,7 +92,7 @@ cadc vout 0 2p
 
 .control
 set num_threads=1
-save v(ina) v(inb) v(inc) v(vout) v(vbl) v(flaga) v(flagb) v(flagc) v(xca.wait) v(vdd)
+save v(ina) v(inb) v(inc) v(vout) v(vbl) v(flaga) v(flagb) v(flagc) v(xca.wait) v(vdd) v(holdc)
 run
 let half_v = v(vdd)[length(v(vdd)) - 1]/2
 set half = "$&half_v"
@@ -130,6 +131,22 @@ echo "missed = $&missed"
 meas tran flag_c2 max v(flagc) from=5.3u to=7.2u
 let early_missed = 1 - (flag_c2 gt $half)
 echo "early_missed = $&early_missed"
+
+* b2 comes while HOLD of b is still on its way back to VBL after the clear,
+* where the trigger level is lower than once it has settled.
+meas tran flag_b2 max v(flagb) from=5.23u to=7.2u
+let after_clear_flagged = flag_b2 gt $half
+echo "after_clear_flagged = $&after_clear_flagged"
+
+* HOLD of c after its clear at 4.99 us, in WAIT, against VBL: the trigger
+* level lies lower than its settled value by VBL less HOLD
+foreach since 0.25 0.5 1.0 1.5 2.0
+  let at_time = 4.99e-6 + $since*1e-6
+  meas tran hold_c find v(holdc) at=$&at_time
+  meas tran vbl_c find v(vbl) at=$&at_time
+  let below_mv = 1e3*(vbl_c - hold_c)
+  echo "HOLD $since us after a clear: $&below_mv mV below VBL"
+end
 
 * ---------------------------------------------------------------- dead time
 * From the start of a1 to the fall of WAIT on channel a, with b and c

@@ -3,57 +3,57 @@ droop slice hold droop over 10 us after FLAG
 * Hold droop of a slice holding a 0.45 V peak
 * ---------------------------------------------------------------------------
 
-.param tstart = 1u
-.param tpeak  = 1u
+* ----------------------------------------------------------------- supplies
+vdd  vdd  0 pwl 0 0 100n {vdd}
+vddd vddd 0 pwl 0 0 100n {vdd}
+iref vdd  iref 10u
 
-* ---------------------------------------------------------------- supplies
-vdd     vdd  0  {vdd}
-vss     vss  0  0
-
-* ---------------------------------------------------------------- bias
-ibp     vbp  0  10u
-xbp     vbp  vbp  vdd  vdd  sg13_lv_pmos  w=40u  l=1u  ng=10
-ibn     vdd  vbn  10u
-xbn     vbn  vbn  vss  vss  sg13_lv_nmos  w=20u  l=1u  ng=10
-vblsrc  blsrc  0  0.1
-xrbl    blsrc  vbl  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
-xcbl    vbl  vss  cap_cmim  w=36.5e-6  l=36.5e-6  m=1
-vmid    midsrc  0  0.3
+* ----------------------------------------------------------------- input
+bsrc src 0 v = 0.45*((time-1u)/1u)*exp(1-(time-1u)/1u)*(time>1u)
+xrin src in 0 rppd w=1u l=3.6u
 
 * ---------------------------------------------------------------- controls
-* WAIT to 50 ns, TRK from 0.6 us, FLAG at 2.5 us, just after CMP rises.
-vclr    clrsrc   0  pwl(0 {vdd} 50n {vdd} 52n 0)
-vbl     blctl    0  pwl(0 {vdd} 0.6u {vdd} 0.602u 0)
-vblb    blbctl   0  pwl(0 0 0.6u 0 0.602u {vdd})
-vchg    chgsrc   0  pwl(0 0 0.6u 0 0.602u {vdd} 2.5u {vdd} 2.502u 0)
-vchgb   chgbsrc  0  pwl(0 {vdd} 0.6u {vdd} 0.602u 0 2.5u 0 2.502u {vdd})
-xrclr   clrsrc   clr   vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
-xrbl1   blctl    bl    vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
-xrblb   blbctl   blb   vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
-xrchg   chgsrc   chg   vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
-xrchgb  chgbsrc  chgb  vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
+* Cleared at power-up until 0.15 us, then never granted: the sequencer
+* rests with PRE high, so the tree holds the leaf's far side at VMID.
+vclr clr_d 0 pwl 0 {vdd} 0.15u {vdd} 0.1505u 0
+xbclr clr clr_d vddd 0 sg13g2_buf_1
+xbpre pre vddd vddd 0 sg13g2_buf_4
 
-* ---------------------------------------------------------------- input
-bin     src  0  v = time > tstart ? 0.45*(time-tstart)/tpeak*exp(1-(time-tstart)/tpeak) : 0
-xrin    src  in  vss  rppd  w=1e-6  l=3.6e-6  m=1  b=0
+* ------------------------------------------------------------------ device
+xbias vdd 0 iref vbp vbn vbl vmid bias
+xs vdd 0 in vbp vbn vbl clr chg chgb bl blb sel selb l0 cmp hold hold slice
+xc vdd 0 cmp clr 0 0 flag chg chgb bl blb sel selb chctl
+xlf flag_load flag vddd 0 sg13g2_inv_1
 
-* ---------------------------------------------------------------- slice
-x1      vdd vss in vbp vbn vbl clr chg chgb bl blb vss vdd out cmp hold hold slice
-xro     midsrc  out  vss  rppd  w=1e-6  l=38.5e-6  m=1  b=0
-xco     out  vss  cparasitic  C=50f
+xsw0 vdd 0 l0 m0 0 pre tgsw
+xsw2 vdd 0 m0 bus 0 pre tgsw
+xpre vdd 0 bus vmid pre prech
+xwl0  l0  0 cparasitic c=10f
+xwm0  m0  0 cparasitic c=10f
+xwbus bus 0 cparasitic c=10f
+
+xbuf vdd 0 bus vout vout vbp vbn buffer
+cadc vout 0 2p
 
 .option method=gear reltol=1e-4 chgtol=1e-16
+.tran 5n 14u 0 20n
+
 .control
 set num_threads=1
-save hold cmp
-tran 5n 12.6u 0 20n
+save v(hold) v(flag) v(vdd)
+run
+let half = 0.5*v(vdd)[length(v(vdd)) - 1]
 
 * ---------------------------------------------------------------- droop
-meas tran tflag when v(cmp)=0.6 rise=1 from=2u
-meas tran hstart find v(hold) at=2.6u
-meas tran hend find v(hold) at=12.6u
+* from 100 ns after FLAG, once the hold stage has let go of HOLD
+meas tran tflag when v(flag)=half rise=1
+let tstart = tflag + 100n
+let tend = tstart + 10u
+meas tran hstart find v(hold) at=$&tstart
+meas tran hend find v(hold) at=$&tend
 let change_mv = (hend - hstart)*1000
 let droop_mv = abs(change_mv)
 print change_mv droop_mv
+rusage all
 .endc
 .end

@@ -69,8 +69,10 @@ meas tran vbl_end find v(vbl) at=200u
 let drift_mv = 1e3*(hold_end - hold_start)
 let offset_mv = 1e3*(hold_end - vbl_end)
 let false_starts = (trk_idle gt $half) + (flag_idle gt $half)
+let hold_drift_mv = max(abs(drift_mv), abs(offset_mv))
 echo "HOLD moved $&drift_mv mV over the idle and sits $&offset_mv mV from VBL"
 echo "false_starts = $&false_starts"
+echo "hold_drift_mv = $&hold_drift_mv"
 
 * ---------------------------------------------------------------- read
 meas tran peak max v(in) from=200u to=202u

@@ -123,7 +123,9 @@ meas tran flag_c when v(flagc)=half rise=1
 let lead_a = (3.08e-6 - flag_a)*1e9
 let lead_b = (2.84e-6 - flag_b)*1e9
 let lead_c = (2.6e-6 - flag_c)*1e9
-echo "flag leads of the reads $&lead_a $&lead_b $&lead_c ns"
+echo "flag_lead_ns = $&lead_a"
+echo "flag_lead_ns = $&lead_b"
+echo "flag_lead_ns = $&lead_c"
 
 * every error is judged, so each is printed under the one name
 let error_a = 1e3*abs(out_a - peak_a)

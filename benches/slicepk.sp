@@ -86,6 +86,7 @@ foreach amplitude 0.15 0.3 0.45
   let signed = 1e3*(out - peak_in)
   echo "peak $amplitude V: signed error $&signed mV, FLAG $&lead ns before PRE falls"
   echo "error_mv = $&error"
+  echo "flag_lead_ns = $&lead"
 end
 rusage time
 .endc
