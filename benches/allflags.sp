@@ -32,10 +32,11 @@ xseq vddd 0 valid addr2 addr1 addr0 settle2 vddd vddd
 
 * KLU solves the matrix of the whole circuit about 7% faster than the
 * default solver, with the same iterations. It breaks .noise, which no
-* whole-circuit deck runs. Trapezoidal integration takes about 17% fewer
-* iterations than gear here, with the same reads within 0.01 mV and 0.1 ns
-* at every corner. A 2 ns step stopped the co-simulation, so it stays 1 ns.
-.option method=trap reltol=1e-4 klu
+* whole-circuit deck runs. Gear integration ran to the end three stimuli
+* beyond the benches on which trapezoidal integration, about 17% cheaper
+* here, stopped with "Timestep too small". A 2 ns step stopped the
+* co-simulation, so it stays 1 ns.
+.option method=gear reltol=1e-4 klu
 .tran 0.5n 10.3u 0 1n
 
 .control
