@@ -172,7 +172,7 @@ def loss_table(dead_time, flag_delay, folder):
 
 def share_bench(runs):
     c_hold, c_path = capacitances(runs, "share")
-    print(f"C_hold {c_hold * 1e12:.4f} pF (hold cell), C_path {c_path * 1e15:.2f} fF (schematic granted path)")
+    print(f"C_hold {c_hold * 1e12:.4f} pF (hold cell), C_path {c_path * 1e15:.2f} fF (granted path with the drawn slices on L0)")
     print(f"share_pct = {100 * model.share_ratio(c_hold, c_path):.4f}")
     print(f"ktc_uv = {1e6 * model.ktc_noise(c_hold, runs.celsius):.2f}")
 

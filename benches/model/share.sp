@@ -1,6 +1,6 @@
-model share, hold cell and schematic path capacitance at 1 MHz
+model share, hold cell and path capacitance at 1 MHz
 * ----------------------------------------------------------------- share.sp
-* C_hold of the hold cell and C_path of a schematic granted path
+* C_hold of the hold cell and C_path of a granted path
 * ---------------------------------------------------------------------------
 
 .include case.inc
@@ -15,13 +15,10 @@ xbias vdd 0 iref vbp vbn vbl vmid bias
 xhold vdd 0 gate hold 0 pdhold
 
 * ------------------------------------------------------------------ path
-* The slice stays out of this deck, so that it follows the hold cell's
-* schematic alone. Channels 0 and 1 on L0 are their open leaf switches,
-* kit devices with their holds at VBL, as the idle channels of slicemc.
-xmsn0 vbl 0 l0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-xmsp0 l0 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
-xmsn1 vbl 0 l0 0 sg13_lv_nmos w=1u l=0.5u ng=1 m=1
-xmsp1 l0 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+* Channels 0 and 1 share L0 as drawn slices, both leaf switches open and
+* both holds at VBL, as before CONNECT.
+xs0 vdd 0 0 vbp vbn vbl 0 0 vdd vdd 0 0 vdd l0 cmp0 hold0 hold0 slice
+xs1 vdd 0 0 vbp vbn vbl 0 0 vdd vdd 0 0 vdd l0 cmp1 hold1 hold1 slice
 xsl0 vdd 0 l0 m0 vdd 0 tgsw
 xsl1 vdd 0 l1 m0 0 0 tgsw
 xsm0 vdd 0 m0 bus vdd 0 tgsw
