@@ -74,7 +74,7 @@ dc vcm 0.2 1.0 1m
 * ---------------------------------------------------------------- margins
 let current_cmpr = -i(vcmp)
 let current_ota  = -i(vota)
-let tail_cmpr    = 3u
+let tail_cmpr    = 5u
 let tail_ota     = 4u
 foreach amp cmpr ota
   meas dc at_low  find current_$amp at=0.25

@@ -45,21 +45,15 @@ xc0 vdd 0 cmp clr g0 con flag chg chgb bl blb sel selb chctl
 * Tree with its estimated wires, prech and its arbiter; only channel 0 flags.
 xtree vdd 0 rst pre flag 0 0 0 0 0 0 0 g0 g1 g2 g3 g4 g5 g6 g7 l0 l1 l2 l3 bus vmid tree
 
-* Leaf switches of the seven idle channels, open, their holds at VBL
-xn1 vbl 0 l0 0 sg13_lv_nmos w=1u l=0.5u
-xp1 l0 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn2 vbl 0 l1 0 sg13_lv_nmos w=1u l=0.5u
-xp2 l1 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn3 vbl 0 l1 0 sg13_lv_nmos w=1u l=0.5u
-xp3 l1 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn4 vbl 0 l2 0 sg13_lv_nmos w=1u l=0.5u
-xp4 l2 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn5 vbl 0 l2 0 sg13_lv_nmos w=1u l=0.5u
-xp5 l2 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn6 vbl 0 l3 0 sg13_lv_nmos w=1u l=0.5u
-xp6 l3 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
-xn7 vbl 0 l3 0 sg13_lv_nmos w=1u l=0.5u
-xp7 l3 vdd vbl vdd sg13_lv_pmos w=0.15u l=0.13u
+* Leaf switches of the seven idle channels as drawn tree switches, the same
+* devices as the slice's own, open, their holds at VBL
+xi1 vdd 0 vbl l0 0 0 tgsw
+xi2 vdd 0 vbl l1 0 0 tgsw
+xi3 vdd 0 vbl l1 0 0 tgsw
+xi4 vdd 0 vbl l2 0 0 tgsw
+xi5 vdd 0 vbl l2 0 0 tgsw
+xi6 vdd 0 vbl l3 0 0 tgsw
+xi7 vdd 0 vbl l3 0 0 tgsw
 
 * Buffer into the ADC's fixed 2 pF
 xbuf vdd 0 bus vout vout vbp vbn buffer

@@ -10,7 +10,7 @@ S {}
 E {}
 T {Twice the replica in pdota.
 L of 1 um halves the off leakage of 0.5 um
-at ff and 85 C, and 16 uA at full drive
+at ff and 85 C, and 8 uA at full drive
 covers the 6 uA of the steepest input} 60 -320 0 0 0.2 0.2 {}
 T {Pull-up holds GATE at VDD while CHG is low.
 It must outrun the 4 uA that the OTA can sink} -340 -320 0 0 0.2 0.2 {}
