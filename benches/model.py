@@ -151,11 +151,11 @@ def transistors(runs):
 
 # ------------------------------------------------------------------ loss
 
-def loss_table(dead_time, flag_delay, folder):
+def loss_table(dead_time, flag_delay, release, folder):
     rows = []
     for rate_kcps in RATES_KCPS:
         rate = rate_kcps * 1e3
-        traffic = model.simulate_loss(rate, dead_time, flag_delay, events=EVENTS, seed=SEED)
+        traffic = model.simulate_loss(rate, dead_time, flag_delay, release, events=EVENTS, seed=SEED)
         rows.append({
             "rate_kcps": rate_kcps,
             "loss_pct": 100 * traffic.loss,
@@ -225,8 +225,11 @@ def model_bench(runs):
     folder, _ = runs.block("exit", microseconds("shift", EXIT_SHIFT))
     dead_time = blocks.exit_time(folder / "exit.dat", runs.supply, EXIT_SHIFT)
     flag_delay = built.flag(max(built.flag_delay[0]))
-    table = loss_table(dead_time, flag_delay, runs.folder)
+    folder, _ = runs.block("release")
+    release = blocks.release_time(folder / "release.dat", runs.supply)
+    table = loss_table(dead_time, flag_delay, release, runs.folder)
     print(f"dead_time_us = {dead_time * 1e6:.4f}")
+    print(f"release after the end of a read {release * 1e9:.1f} ns")
     for row in table:
         print(f"loss at {row['rate_kcps']} kcps: {row['loss_pct']:.2f} %, paralyzable formula "
               f"{row['paralyzable_pct']:.2f} %, non-paralyzable {row['nonparalyzable_pct']:.2f} %, "

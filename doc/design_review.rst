@@ -11,7 +11,10 @@ and a review of the first cut, by reading its netlists, benches and results
 and repeating its signoff run, added R13 to R21.
 Each row below gives the failing case, its severity, the fix taken into the
 design, and the test or run that covers it. The findings R22 to R24 came
-from the runs of the model and of the sequencer's flow.
+from the runs of the model and of the sequencer's flow, and R25 to R34 from
+a review of the built specification, which reran it on a clean clone, read
+its netlists, benches, layout script and extracted slice, and ran stimuli
+beyond the benches through the whole circuit.
 
 .. list-table::
    :header-rows: 1
@@ -288,10 +291,104 @@ from the runs of the model and of the sequencer's flow.
        (the MIM of the hold cell at a quarter of its area) gives 5.5 to
        6.2 % and is caught.
 
+   * - R25
+     - The slice row stood open with a reason that blamed signoff, while
+       signoff judged it on the schematic exactly as its documentation says
+       of a bench that holds cells with no layout.
+     - Breaks sign-off
+     - A plain pending row that names the undrawn blocks of the row's path,
+       until every leaf is drawn. The idle leaf switches of the bench are
+       tree switch cells, so that the bench holds cells only.
+     - Row slice_peak_error of ``signoff/core.toml`` on extracted netlists.
+   * - R26
+     - Three of eleven whole-circuit runs of stimuli beyond the benches
+       stopped with "Timestep too small" under trapezoidal integration at
+       trtol 3.
+     - Breaks every whole-circuit row for a user
+     - Gear integration in every whole-circuit deck, chosen on a seeded
+       stress bench as well as on the benches.
+     - ``make stress``: five seeds at tt, ss and ff and one at ff with
+       1.08 V (random arrivals to 200 kcps a channel, pile-ups to 0.9 V,
+       sub-trigger pulses, pulses soon after a clear), table in
+       ``doc/stress.md`` with its failures.
+   * - R27
+     - The OTA pair and the comparator pair of the slice had no dummy
+       fingers, and their well edges stood at unequal distances from the
+       two halves.
+     - Risks mismatch and the comparator trips
+     - A dummy finger at each end of both pairs, and well edges 2 um or more
+       from both halves alike.
+     - DRC and LVS of the slice in ``signoff/core.toml``, rows mismatch and
+       cmpr_trips_mismatch on the redrawn slice.
+   * - R28
+     - Grant overlaps were found on the 0.5 ns grid, and FLAG before the
+       read, the idle channel's false starts and its hold drift were printed
+       but judged by no row.
+     - Weakens all_flags, slice_peak_error, mismatch and idle
+     - Overlaps counted on the simulator's own time points. Own rows
+       slice_flag_lead, mismatch_flag_lead, idle_false_starts and
+       idle_hold_drift (5 mV, half the smallest threshold).
+     - Those rows, each shown once to fail on a copy (a read before FLAG,
+       a leak onto HOLD, a comparator glitch), and the parser's test of an
+       overlap between two grid points.
+   * - R29
+     - The droop bench drove the slice from ideal bias voltages, an ideal
+       VBL and PWL controls.
+     - Contradicts the specification
+     - The bias cell, chctl and the tree's switches, as in the idle bench.
+     - Stretch row droop at ff.
+   * - R30
+     - The dead time was judged at nominal only, and after a clear HOLD
+       returns to VBL with a time constant near 0.46 us, so the trigger
+       level is lower for about 1.5 us. The model's dead time ignored a
+       late read.
+     - Risks readout at ff and false reads
+     - The baseline bench at ff with 1.08 V in the crossings, the dead time
+       over 40 mismatch samples at ff as a recorded target, an 80 mV pulse
+       0.5 us after a clear as a case, HOLD's return stated against the
+       time since the clear, and the model's release time after the end of
+       a read.
+     - ``make crossings``, ``make deadtime`` (``doc/deadtime.md``), own row
+       after_clear_read, the model's release block.
+   * - R31
+     - The read parser dropped a peak that a larger pile-up followed within
+       1.5 us and counted its read as extra.
+     - Breaks the readout figures under pile-up
+     - Peaks taken from the deck's own sources, each matched on the input
+       pin.
+     - pytest case of a 0.299 V peak followed by a pile-up.
+   * - R32
+     - The hold-share row used a path without the drawn slices, kinder than
+       the one that cpath measures.
+     - Weakens a planted fault
+     - The path carries two drawn slices on L0. The planted hold fault is
+       drawn in the layout as in the schematic, so the extraction still
+       matches.
+     - Own row hold_share and the fault hold_quarter.
+   * - R33
+     - The datasheet offered SETTLE values that sample before the buffer has
+       settled, and carried stale figures.
+     - Misleads a user
+     - SETTLE of 2 or more stated with its reason, figures from the CI run.
+     - Reading the datasheet against the CI run's values.
+   * - R34
+     - The VBL current per channel, the leaf switch's on-resistance and the
+       sequencer's flip-flop count were plan targets with no row.
+     - Hides a gap
+     - A bench for the on-resistance. Pending rows for the VBL current and
+       the flip-flop count.
+     - Own row tgsw_ron of ``signoff/core.toml``, ``signoff/pending``.
+
 2 Lesser findings
 =================
 
-The lesser findings of the review are carried as follows. The eighth queued
+The lesser findings of the review of the built specification are carried
+as follows. The datasheet states what an over-range pile-up reads at each
+corner and that the channel recovers (``make stress``). The dead time's
+spread over comparator mismatch at ff is in ``doc/deadtime.md``. The
+buffer's tail capacitance comes from its drawn well once the buffer is drawn.
+
+The lesser findings of the first review are carried as follows. The eighth queued
 read at SETTLE = 7 comes about 3.1 us after its peak, and the datasheet ties
 droop to SETTLE. The sequencer starts a read on the level of VALID. The read cycle's table
 does not say how queued reads follow each other. A queued read starts on

@@ -168,6 +168,17 @@ def exit_time(path, supply, shift):
     return shift + first_crossing(time, cmp, supply / 2)
 
 
+def release_time(path, supply, clear_at=1.0e-6):
+    """Time from the fall of a clear after clear_at to the rise of CMP, which ends WAIT"""
+    table = load_table(path)
+    time, clear, cmp = table["time"], column(table, "clr"), column(table, "cmp")
+    rise = first_crossing(time, clear, supply / 2, after=clear_at)
+    fall = first_crossing(time, clear, supply / 2, falling=True, after=rise)
+    if value_at(time, cmp, rise) < supply / 2:
+        raise MeasureError(f"CMP is low before the clear in {path}, so the channel was not at rest")
+    return first_crossing(time, cmp, supply / 2, after=fall) - fall
+
+
 # ------------------------------------------------------------------ slicemc
 
 SAMPLE = re.compile(r"meas tran out_([a-z]) find v\(vout\) at=(\S+)")

@@ -282,14 +282,16 @@ class Traffic:
         return self.piled / self.events
 
 
-def simulate_loss(rate, dead_time, flag_delay, channels=8, events=20000, seed=1,
+def simulate_loss(rate, dead_time, flag_delay, release=0.0, channels=8, events=20000, seed=1,
                   read_time=READ_CYCLES * CLOCK, clock=CLOCK):
     """Poisson arrivals at rate on each channel, one reader for all.
 
     An accepted event flags flag_delay after its start and waits for the
     reader, which serves flags in their order from the next clock edge. Its
-    channel stays dead for dead_time after the start of its last pulse and
-    until its read has ended. An event in the dead time is lost, and its own
+    channel stays dead for dead_time after the start of its last pulse, and
+    for release after its read has ended, while HOLD returns from the clear
+    far enough for the comparator to end WAIT. An event in the dead time is
+    lost, and its own
     tail extends the dead time, so the dead time is paralyzable. A lost
     event that comes before the accepted one's FLAG also spoils that read."""
     rate = positive("rate", rate)
@@ -315,7 +317,7 @@ def simulate_loss(rate, dead_time, flag_delay, channels=8, events=20000, seed=1,
             reader_free = start + read_time
             waits.append(start - flag)
             flag_at[owner] = flag
-            dead_until[owner] = max(time + dead_time, reader_free)
+            dead_until[owner] = max(time + dead_time, reader_free + release)
         else:
             lost += 1
             if time < flag_at[owner]:

@@ -187,6 +187,13 @@ def test_loss_follows_the_paralyzable_formula():
     assert abs(traffic.loss - model.nonparalyzable_loss(rate, dead_time)) > 0.03
 
 
+def test_release_after_a_late_read_adds_to_the_loss():
+    # a release as long as the dead time leaves every queued read's channel dead longer
+    prompt = model.simulate_loss(200e3, 4.2e-6, 1.46e-6, 0.0, events=5000, seed=3)
+    late = model.simulate_loss(200e3, 4.2e-6, 1.46e-6, 4.2e-6, events=5000, seed=3)
+    assert late.loss > prompt.loss + 0.05
+
+
 def test_loss_is_repeatable_and_grows_with_rate():
     first = model.simulate_loss(50e3, 4.2e-6, 1.46e-6, events=5000, seed=3)
     again = model.simulate_loss(50e3, 4.2e-6, 1.46e-6, events=5000, seed=3)
@@ -247,6 +254,12 @@ def test_exit_time_and_a_channel_never_in_wait():
     assert blocks.exit_time(CASES / "model_exit.dat", SUPPLY, 3.4e-6) == pytest.approx(3.4e-6 + made.EXIT, abs=1e-10)
     with pytest.raises(MeasureError):
         blocks.exit_time(CASES / "model_exit_high.dat", SUPPLY, 3.4e-6)
+
+
+def test_release_time_from_the_end_of_the_clear():
+    assert blocks.release_time(CASES / "model_release.dat", SUPPLY) == pytest.approx(made.RELEASE, abs=1e-10)
+    with pytest.raises(MeasureError):
+        blocks.release_time(CASES / "model_release_busy.dat", SUPPLY)
 
 
 # ------------------------------------------------------------- bad input

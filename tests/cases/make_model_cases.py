@@ -36,6 +36,10 @@ SLOPE = -1e-3
 # Exit: CMP rises 0.6 us into the deck
 EXIT = 0.6e-6
 
+# Release: the read's clear high from 2.0 to 2.04 us, CMP back 150 ns later
+CLEAR = (2.0e-6, 2.04e-6)
+RELEASE = 150e-9
+
 # Read: PRE falls 20 ns before CONNECT, L0 from 0.30 to 0.24 V, C_hold 5 pF,
 # C_path 100 fF, switch charge 2 fC + 1 fC/V
 READ_HOLDS = (0.2, 0.4)
@@ -118,6 +122,15 @@ def exit_run():
                                   "v(cmp)": np.full_like(time, SUPPLY), "v(hold)": np.full_like(time, 0.11)})
 
 
+def release_run():
+    time = np.arange(0, 3.5e-6, 2e-9)
+    clear = np.maximum(edge(time, 0.15e-6, rising=False), edge(time, CLEAR[0]) * edge(time, CLEAR[1], rising=False) / SUPPLY)
+    cmp = np.minimum(edge(time, 0.4e-6), np.maximum(edge(time, CLEAR[0], rising=False), edge(time, CLEAR[1] + RELEASE)))
+    hold = np.full_like(time, 0.11)
+    write("model_release.dat", {"time": time, "v(clr)": clear, "v(cmp)": cmp, "v(hold)": hold})
+    write("model_release_busy.dat", {"time": time, "v(clr)": clear, "v(cmp)": np.zeros_like(time), "v(hold)": hold})
+
+
 def read():
     time = np.arange(0, 0.5e-6, 1e-9)
     columns = {"time": time}
@@ -153,5 +166,6 @@ if __name__ == "__main__":
     step()
     transfer()
     exit_run()
+    release_run()
     read()
     garbled()

@@ -48,6 +48,7 @@ schematics. The decks and what each gives are listed below.
 | buffer | buffer behind the tree's path impedance into 2 pF | e_0, e_1 over 0.1 to 0.5 V, loop gain at 0.3 V, slew on 0.36 V steps, noise at VOUT |
 | noise | bias, three slices tracking 0.15, 0.3 and 0.45 V with a thirtieth of the steepest tracking current, two rppd in series | noise at HOLD, the rppd check |
 | exit | bias, one slice in WAIT on the tail of a 0.45 V pulse | dead time |
+| release | bias, one slice at rest cleared by a read's 40 ns clear | time from the clear's fall to the rise of CMP |
 
 The same command then runs `benches/slicemc.sp` once, nominal, with the
 extracted slice: three slices, chctl, tgsw, prech, the buffer and the ADC's
@@ -143,7 +144,11 @@ The event-level simulation draws Poisson arrivals on all eight channels, 20,000
 a channel with a fixed seed. Every event is taken as 0.45 V, so the loss is the
 worst case. An accepted event flags 1.46 us (tt) after its start and queues
 for the one reader, which starts each read on the next clock edge and takes
-12 cycles of 20 ns. An event that arrives while its channel is dead is lost,
+12 cycles of 20 ns. A channel stays dead until the later of its dead time
+and the end of its read plus the release time, which HOLD takes to come back
+from the clear far enough for the comparator to end WAIT (223.9 ns at tt in
+the release deck, `signoff sim signoff/suktree.toml model --corner tt` at
+the commit that added it). An event that arrives while its channel is dead is lost,
 and its own tail keeps the channel dead, so the dead time is paralyzable and
 the loss follows 1 - exp(-n t_dead). A lost event that arrives before the
 accepted one's FLAG also adds to that peak, and such reads are counted as
