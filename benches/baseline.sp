@@ -61,6 +61,11 @@ xgm0 m0grant l0grant gntc vddd 0 sg13g2_or2_1
 
 * ------------------------------------------------------------------ device
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 xsa vdd 0 ina vbp vbn vbl clra chga chgba bla blba sela selba l0 cmpa holda holda slice
 xsb vdd 0 inb vbp vbn vbl clrb chgb chgbb blb blbb selb selbb l0 cmpb holdb holdb slice

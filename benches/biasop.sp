@@ -14,6 +14,11 @@ Iref   VDD   IREF  dc 10u pwl(0 0 10u 10u)
 
 * ---------------------------------------------------------------- bias and buffer
 Xbias  VDD VSS IREF VBP VBN VBL VMID bias
+* Bias lines to the slices and the buffer, outside the bias cell
+Xwirebp  VBP   VSS   cparasitic C=100f
+Xwirebn  VBN   VSS   cparasitic C=100f
+Xwirebl  VBL   VSS   cparasitic C=100f
+Xwiremid VMID  VSS   cparasitic C=100f
 Vshift SRC   VMID  0
 Xpath1 SRC   P1    VSS rppd w=1u l=38.6u m=1 b=0
 Xcp1   P1    VSS   cparasitic C=33f

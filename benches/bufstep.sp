@@ -8,6 +8,11 @@ Vdd    VDD   0     {vdd}
 Vss    VSS   0     0
 Iref   VDD   IREF  10u
 Xbias  VDD VSS IREF VBP VBN VBL VMID bias
+* Bias lines to the slices and the buffer, outside the bias cell
+Xwirebp  VBP   VSS   cparasitic C=100f
+Xwirebn  VBN   VSS   cparasitic C=100f
+Xwirebl  VBL   VSS   cparasitic C=100f
+Xwiremid VMID  VSS   cparasitic C=100f
 
 * ---------------------------------------------------------------- step through the tree path
 * 0.3 V up and down from 0.1 V, then up to 0.46 V and down from it

@@ -20,6 +20,11 @@ xrclr clr_source clr_pad 0 rppd w=1u l=3.6u m=1 b=0
 xbclr clr clr_pad vdd 0 sg13g2_buf_1
 
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * ---------------------------------------------------------------- inputs
 * IN is the hold level less the swept difference and less a step, which

@@ -7,6 +7,11 @@ cpath capacitance that shares charge with the hold during a read
 vdd  vdd  0 {vdd}
 iref vdd  iref 10u
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * ----------------------------------------------------------------- slices
 * Channels 0 and 1 share the pair node L0, both leaf switches open and both

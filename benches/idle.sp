@@ -29,6 +29,11 @@ xbcon con con_d vddd 0 sg13g2_buf_4
 
 * ------------------------------------------------------------------ device
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 xs vdd 0 in vbp vbn vbl clr chg chgb bl blb sel selb l0 cmp hold hold slice
 xc vdd 0 cmp clr gnt con flag chg chgb bl blb sel selb chctl
 xlf flag_load flag vddd 0 sg13g2_inv_1

@@ -8,6 +8,11 @@ vdd     vdd   0     {vdd}
 vss     vss   0     0
 iref    vdd   iref  10u
 xbias   vdd   vss   iref  vbp  vbn  vbl  vmid  bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp  vbp   vss   cparasitic C=100f
+xwirebn  vbn   vss   cparasitic C=100f
+xwirebl  vbl   vss   cparasitic C=100f
+xwiremid vmid  vss   cparasitic C=100f
 
 * ---------------------------------------------------------------- input
 vin     src   0     0.3

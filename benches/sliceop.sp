@@ -21,6 +21,11 @@ vota  vddo 0 {vdd}
 vbuf  vddf 0 {vdd}
 iref  vddb iref 10u
 xbias vddb 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * ---------------------------------------------------------------- controls
 * CLR, CHG, BL and SEL low: no reset, no charging, the baseline switch and

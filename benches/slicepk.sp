@@ -37,6 +37,11 @@ xbcon con con_d vddd 0 sg13g2_buf_4
 
 * ------------------------------------------------------------------ device
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * The drawn slice is channel 0, its FB strapped to HOLD as in the top level.
 xs0 vdd 0 in vbp vbn vbl clr chg chgb bl blb sel selb l0 cmp hold hold slice

@@ -7,6 +7,11 @@
 
 * ------------------------------------------------------------------- bias
 xbias VDD VSS IREF VBP VBN VBL VMID bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp VBP VSS cparasitic C=100f
+xwirebn VBN VSS cparasitic C=100f
+xwirebl VBL VSS cparasitic C=100f
+xwiremid VMID VSS cparasitic C=100f
 
 * --------------------------------------------------------------- channels
 xslice0 VDD VSS IN0 VBP VBN VBL CLR0 CHG0 CHGB0 BL0 BLB0 SEL0 SELB0 L0 CMP0 HOLD0 HOLD0 slice

@@ -62,32 +62,19 @@ C {lab_pin.sym} 900 -170 0 1 {name=l30 sig_type=std_logic lab=VSS}
 T {2.65 kOhm below VBL, so a channel returning
 to the baseline moves VBL by under 5 mV. VBL is
 0.11 V at tt so that it stays at 0.1 V at ff} 840 -130 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=Cvmid model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -530 0 1 {name=l31 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1200 -470 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {2 pF} 1140 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=Cvbl model=cap_cmim w=36.5e-6 l=36.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1200 -330 0 1 {name=l33 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1200 -270 0 1 {name=l34 sig_type=std_logic lab=VSS}
-T {2 pF} 1140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -500 0 0 {name=Cvbp model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -530 0 1 {name=l35 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1500 -470 0 1 {name=l36 sig_type=std_logic lab=VDD}
-T {1 pF to VDD, absorbs kicks from the sources} 1440 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Cvbn model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -330 0 1 {name=l37 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1500 -270 0 1 {name=l38 sig_type=std_logic lab=VSS}
-T {1 pF, absorbs kicks from the sinks} 1440 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 -500 0 0 {name=Cwirebp model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1800 -530 0 1 {name=l39 sig_type=std_logic lab=VBP}
-C {lab_pin.sym} 1800 -470 0 1 {name=l40 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -350 0 0 {name=Cwirebn model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1800 -380 0 1 {name=l41 sig_type=std_logic lab=VBN}
-C {lab_pin.sym} 1800 -320 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -200 0 0 {name=Cwiremid model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1800 -230 0 1 {name=l43 sig_type=std_logic lab=VMID}
-C {lab_pin.sym} 1800 -170 0 1 {name=l44 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1800 -50 0 0 {name=Cwirebl model=cparasitic C=100f spiceprefix=X}
-C {lab_pin.sym} 1800 -80 0 1 {name=l45 sig_type=std_logic lab=VBL}
-C {lab_pin.sym} 1800 -20 0 1 {name=l46 sig_type=std_logic lab=VSS}
-T {estimated lines to eight slices and the buffer} 1740 0 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -500 0 0 {name=Cvmid model=cap_cmim w=49.71e-6 l=26.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -530 0 1 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -470 0 1 {name=l32 sig_type=std_logic lab=VMID}
+T {2 pF, 26.8 um tall, top plate on VSS} 1140 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 -300 0 0 {name=Cvbl model=cap_cmim w=49.71e-6 l=26.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -330 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1200 -270 0 1 {name=l34 sig_type=std_logic lab=VBL}
+T {2 pF, as Cvmid} 1140 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -500 0 0 {name=Cvbp model=cap_cmim w=25.225e-6 l=26.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -530 0 1 {name=l35 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1500 -470 0 1 {name=l36 sig_type=std_logic lab=VBP}
+T {1 pF to VDD, absorbs kicks from the sources, top plate on VDD} 1440 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 -300 0 0 {name=Cvbn model=cap_cmim w=25.225e-6 l=26.8e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1500 -330 0 1 {name=l37 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1500 -270 0 1 {name=l38 sig_type=std_logic lab=VBN}
+T {1 pF, absorbs kicks from the sinks, top plate on VSS} 1440 -250 0 0 0.2 0.2 {}

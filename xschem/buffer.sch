@@ -84,7 +84,7 @@ C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=Rnull w=1e-6 l=25e-6 model=rppd body=
 C {lab_pin.sym} 1200 -330 0 1 {name=l45 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1200 -270 0 1 {name=l46 sig_type=std_logic lab=ZERO}
 T {6.5 kOhm, zero placed on the output pole} 1140 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=Mvcn w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=Mvcn w=20u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l47 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1480 -300 0 0 {name=l48 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1520 -270 0 1 {name=l49 sig_type=std_logic lab=VCNLOW}
@@ -102,36 +102,32 @@ C {lab_pin.sym} 2080 -300 0 0 {name=l56 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 2120 -270 0 1 {name=l57 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2120 -300 0 1 {name=l58 sig_type=std_logic lab=VSS}
 T {1 VBN unit} 2040 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 -100 0 0 {name=Cwell model=cparasitic C=40f spiceprefix=X}
-C {lab_pin.sym} 0 -130 0 1 {name=l59 sig_type=std_logic lab=TAIL}
-C {lab_pin.sym} 0 -70 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {estimated n-well of the input pair} -60 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcasnp w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=Mcasnp w=20u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -130 0 1 {name=l61 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 580 -100 0 0 {name=l62 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 620 -70 0 1 {name=l63 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} 620 -100 0 1 {name=l64 sig_type=std_logic lab=VSS}
 T {weak inversion, little VDS above FOLDP} 540 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=Mcasnn w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 -100 0 0 {name=Mcasnn w=20u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 -130 0 1 {name=l65 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 880 -100 0 0 {name=l66 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 920 -70 0 1 {name=l67 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} 920 -100 0 1 {name=l68 sig_type=std_logic lab=VSS}
 T {matches Mcasnp} 840 -30 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=Cmiller model=cap_cmim w=23e-6 l=23e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 -100 0 0 {name=Cmiller model=cap_cmim w=22.04e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 -130 0 1 {name=l69 sig_type=std_logic lab=ZERO}
 C {lab_pin.sym} 1200 -70 0 1 {name=l70 sig_type=std_logic lab=OUT}
-T {0.79 pF, sets GBW with the gm of the pair} 1140 -30 0 0 0.2 0.2 {}
+T {0.79 pF, sets GBW with the gm of the pair, 24 um tall to fit the cell} 1140 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -100 0 0 {name=Mvcnref w=4u l=1u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -130 0 1 {name=l71 sig_type=std_logic lab=VCNLOW}
 C {lab_pin.sym} 1480 -100 0 0 {name=l72 sig_type=std_logic lab=VCNLOW}
 C {lab_pin.sym} 1520 -70 0 1 {name=l73 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1520 -100 0 1 {name=l74 sig_type=std_logic lab=VSS}
 T {two sink units as a diode, so FOLDP follows VBN} 1440 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=Cvcp model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2100 -100 0 0 {name=Cvcp model=cap_cmim w=13.5e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2100 -130 0 1 {name=l75 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2100 -70 0 1 {name=l76 sig_type=std_logic lab=VDD}
-T {holds the cascode gate while FIRST slews} 2040 -30 0 0 0.2 0.2 {}
+T {holds the cascode gate while FIRST slews, 24 um tall} 2040 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=Mfoldp w=32u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l77 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} -20 100 0 0 {name=l78 sig_type=std_logic lab=VSINK}
@@ -144,13 +140,13 @@ C {lab_pin.sym} 280 100 0 0 {name=l82 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 320 130 0 1 {name=l83 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 320 100 0 1 {name=l84 sig_type=std_logic lab=VSS}
 T {matches Mfoldp} 240 170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=Msink w=108u l=1u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 100 0 0 {name=Msink w=108u l=1u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 70 0 1 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 100 0 0 {name=l86 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 130 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l88 sig_type=std_logic lab=VSS}
 T {54 VBN units, pulls 2 pF down faster than the first stage slews} 1140 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=Cvcn model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=Cvcn model=cap_cmim w=13.5e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l89 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1500 130 0 1 {name=l90 sig_type=std_logic lab=VSS}
-T {holds the cascode gate while FOLDP slews} 1440 170 0 0 0.2 0.2 {}
+T {holds the cascode gate while FOLDP slews, 24 um tall} 1440 170 0 0 0.2 0.2 {}

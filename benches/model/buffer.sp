@@ -9,6 +9,11 @@ model buffer, transfer, loop gain, slew and noise into the ADC
 vdd  vdd  0 {vdd}
 iref vdd  iref 10u
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * ----------------------------------------------------------------- buffer
 * 0.36 V steps up and down for the slew rate, DC for the rest

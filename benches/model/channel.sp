@@ -27,6 +27,11 @@ xbclr clr clr_d vddd 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------ device
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 xsa vdd 0 ina vbp vbn vbl clr chga chgba bla blba sela selba path cmpa holda holda slice
 xsb vdd 0 inb vbp vbn vbl clr chgb chgbb blb blbb selb selbb path cmpb holdb holdb slice
 xca vdd 0 cmpa clr 0 0 flaga chga chgba bla blba sela selba chctl

@@ -13,6 +13,11 @@ iref vdd  iref 10u
 * Both slices hold, with charging, the baseline switch and the clear off,
 * and their open leaf switches face a pair node at VMID.
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 xsa vdd 0 0 vbp vbn vbl 0 0 vdd 0 vdd 0 vdd path cmpa holda holda slice
 xsb vdd 0 0 vbp vbn vbl 0 0 vdd 0 vdd 0 vdd path cmpb holdb holdb slice
 .ic v(holda)=0.15 v(holdb)=0.45

@@ -19,6 +19,11 @@ xrin src in 0 rppd w=1u l=3.6u
 * WAIT: the baseline switch closed, charging and the leaf switch off. The
 * channel leaves WAIT when CMP rises.
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 xs vdd 0 in vbp vbn vbl 0 0 vdd vdd 0 0 vdd path cmp hold hold slice
 xrpath vmid path 0 rppd w=1u l=38.5u
 xwpath path 0 cparasitic c=10f

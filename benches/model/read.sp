@@ -34,6 +34,11 @@ xgl0 l0grant gnta gntb vdd 0 sg13g2_or2_1
 * ------------------------------------------------------------------ device
 * Both slices hold, with charging, the baseline switch and the clear off.
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 xsa vdd 0 0 vbp vbn vbl 0 0 vdd 0 vdd sela selba l0 cmpa holda holda slice
 xsb vdd 0 0 vbp vbn vbl 0 0 vdd 0 vdd selb selbb l0 cmpb holdb holdb slice
 * Holds preset to 0.2 and 0.4 V, inside the input range but apart from

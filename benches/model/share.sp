@@ -9,6 +9,11 @@ model share, hold cell and schematic path capacitance at 1 MHz
 vdd  vdd  0 {vdd}
 iref vdd  iref 10u
 xbias vdd 0 iref vbp vbn vbl vmid bias
+* Bias lines to the slices and the buffer, outside the bias cell
+xwirebp vbp 0 cparasitic C=100f
+xwirebn vbn 0 cparasitic C=100f
+xwirebl vbl 0 cparasitic C=100f
+xwiremid vmid 0 cparasitic C=100f
 
 * ------------------------------------------------------------------ hold
 * The hold cell with charging off, its pull-up holding the gate at VDD
