@@ -60,8 +60,10 @@ proc place {inst type x y params {orient 0}} {
 
 # Kit standard cell from the kit's GDS, read once with its layers kept
 set stdlib_read 0
+set cells {}
 proc stdcell {inst type x y {orient 0}} {
-    global stdlib_read env
+    global stdlib_read env cells
+    dict set cells $inst [list $type $x $y $orient]
     if {!$stdlib_read} {
         set here [cellname list self]
         gds readonly true
@@ -75,21 +77,81 @@ proc stdcell {inst type x y {orient 0}} {
     select clear
 }
 
+# Spot for a via on a kit cell's pin: the centre of the pin's widest Metal1
+# rectangle in the kit's LEF (the larger of two as wide), or the offset
+# given, mirrored with the cell
+set lefpins {}
+proc lefread {} {
+    global lefpins env
+    set file [open $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef]
+    set macro ""
+    set pin ""
+    while {[gets $file line] >= 0} {
+        set words [regexp -all -inline {\S+} $line]
+        switch -- [lindex $words 0] {
+            MACRO { set macro [lindex $words 1] }
+            PIN   { set pin [lindex $words 1]; set best {0 0} }
+            END   { if {[lindex $words 1] eq $pin} { set pin "" } }
+            RECT {
+                if {$pin eq ""} continue
+                lassign [lrange $words 1 4] x1 y1 x2 y2
+                set score [list [expr {min($x2 - $x1, $y2 - $y1)}] [expr {($x2 - $x1) * ($y2 - $y1)}]]
+                if {[lindex $score 0] > [lindex $best 0] + 1e-6 ||
+                    ([lindex $score 0] > [lindex $best 0] - 1e-6 && [lindex $score 1] > [lindex $best 1])} {
+                    set best $score
+                    dict set lefpins $macro:$pin [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+                }
+            }
+        }
+    }
+    close $file
+}
+
+proc cellpin {inst pin {offset {}}} {
+    global cells lefpins
+    if {$lefpins eq {}} lefread
+    lassign [dict get $cells $inst] type x y orient
+    if {$offset eq {}} { set offset [dict get $lefpins $type:$pin] }
+    lassign $offset dx dy
+    if {$orient in {h 180}} { set dx [expr {-$dx}] }
+    if {$orient in {v 180}} { set dy [expr {-$dy}] }
+    return [list [grid [expr {$x + $dx}]] [grid [expr {$y + $dy}]]]
+}
+
+# Kit cell pin wired by Via1 and an M2 stub to a channel track. A stub
+# shorter than the M2 minimum area runs on past the track.
+proc attach {inst pin key {offset {}}} {
+    global track
+    lassign [cellpin $inst $pin $offset] x y
+    set ty [dict get $track $key]
+    set lo [expr {min($y, $ty) - 0.15}]
+    set hi [expr {max($y, $ty) + 0.15}]
+    if {$hi - $lo < 0.72} {
+        if {$ty < $y} { set lo [expr {$hi - 0.72}] } else { set hi [expr {$lo + 0.72}] }
+    }
+    via via1 $x $y
+    rect metal2 [expr {$x - 0.1}] $lo [expr {$x + 0.1}] $hi
+    via via2 $x $ty
+    reach $key $x
+    return $x
+}
+
 # ------------------------------------------------------------------ channels
 # Each channel holds a lower group of tracks for the strips of the row below
 # and an upper group for the gates of the row above, so that their M2 stubs
-# never meet. A "-" leaves a track empty between nets that must not couple.
+# never meet. A "-" leaves a track empty between nets that must not couple,
+# and a list puts nets whose spans never overlap on one track.
 set pitch 0.42
 proc channel {name ybase lower upper} {
     global track pitch
     set y $ybase
-    foreach net $lower {
-        if {$net ne "-"} { dict set track $name:l:$net $y }
+    foreach nets $lower {
+        foreach net $nets { if {$net ne "-"} { dict set track $name:l:$net $y } }
         set y [expr {$y + $pitch}]
     }
     set y [expr {$y + 0.21}]
-    foreach net $upper {
-        if {$net ne "-"} { dict set track $name:u:$net $y }
+    foreach nets $upper {
+        foreach net $nets { if {$net ne "-"} { dict set track $name:u:$net $y } }
         set y [expr {$y + $pitch}]
     }
     return [expr {$y - $pitch}]
@@ -196,5 +258,23 @@ proc tie {channel net x} {
     foreach span [dict get $taps $channel:$net] {
         lassign $span x1 x2 y
         if {$x > $x1 + 0.2 && $x < $x2 - 0.2} { via via1 $x $y }
+    }
+}
+
+# Port label on the left end of a drawn track
+proc trackpin {net key} {
+    global track extent
+    set y [dict get $track $key]
+    lassign [dict get $extent $key] lo hi
+    if {$hi - $lo < 0.5} { set lo [expr {($lo + $hi) / 2 - 0.25}] }
+    pin $net metal3 [expr {$lo - 0.15}] [expr {$y - 0.1}] [expr {$lo + 0.1}] [expr {$y + 0.1}]
+}
+
+# Kit row rails carried across the whole cell, labelled at the left
+proc rails {width {rows 1}} {
+    for {set k 0} {$k <= $rows} {incr k} {
+        set y [expr {$k * 3.78}]
+        rect metal1 0 [expr {$y - 0.22}] $width [expr {$y + 0.22}]
+        pin [expr {$k % 2 ? "VDD" : "VSS"}] metal1 0 [expr {$y - 0.22}] 0.4 [expr {$y + 0.22}]
     }
 }
