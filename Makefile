@@ -70,9 +70,11 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(NETLISTS) tools/merge
 	signoff extract signoff/core.toml $*
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$*.spice $@
 
-# Picture of the drawn slice for the documents, committed with its generator
+# Pictures of the drawn cells for the documents, committed with their generator
 picture: $(LAYOUTS)
-	$(KLAYOUT) tools/layout_png.py $(BUILD)/layout/slice.gds doc/slice-layout.png
+	$(KLAYOUT) tools/layout_png.py doc/slice-layout.png $(BUILD)/layout/slice.gds
+	$(KLAYOUT) tools/layout_png.py doc/cells-analog.png $(addprefix $(BUILD)/layout/,slice.gds buffer.gds bias.gds)
+	$(KLAYOUT) tools/layout_png.py doc/cells-logic.png $(addprefix $(BUILD)/layout/,chctl.gds addrenc.gds tgsw.gds prech.gds)
 
 # Datasheet curves from the outputs of a whole signoff run of suktree.toml
 RUN ?= signoff run of this checkout
