@@ -132,7 +132,8 @@ deadtime: all
 	tail -n 1 $(BUILD)/deadtime.log; exit $$status
 
 # Seeded stress runs of the whole circuit, outside CI: five seeds at tt, ss
-# and ff, and the first at ff with 1.08 V. The table lists every run,
+# and ff, the first at ff with 1.08 V, and the recovery case after a
+# full-scale pile-up at tt, ss and ff. The table lists every run,
 # failures too, and the target fails when a run did not end with a table.
 JOBS   ?= 2
 SEEDS  := 1 2 3 4 5
@@ -140,9 +141,11 @@ STRESS := $(BUILD)/stress
 stress: all
 	-signoff sim signoff/stress.toml $(SEEDS:%=stress%) --corner tt,ss,ff -j $(JOBS) --out $(STRESS)/main >$(BUILD)/stress.log 2>&1
 	-signoff sim signoff/stress.toml stress1 --corner ff_low --out $(STRESS)/low >>$(BUILD)/stress.log 2>&1
+	-signoff sim signoff/stress.toml recovery --corner tt,ss,ff -j $(JOBS) --out $(STRESS)/recovery >>$(BUILD)/stress.log 2>&1
 	$(PYTHON) benches/stress.py table --out doc/stress.md --command "make stress" \
 	    $(foreach s,$(SEEDS),$(foreach c,tt:1.2 ss:1.08 ff:1.32,$(s):$(subst :,:,$(c)):$(STRESS)/main/spec/stress$(s)/$(word 1,$(subst :, ,$(c))))) \
-	    1:ff_low:1.08:$(STRESS)/low/spec/stress1/ff_low
+	    1:ff_low:1.08:$(STRESS)/low/spec/stress1/ff_low \
+	    $(foreach c,tt:1.2 ss:1.08 ff:1.32,recovery:$(c):$(STRESS)/recovery/spec/recovery/$(word 1,$(subst :, ,$(c))))
 
 clean:
 	rm -rf $(BUILD)

@@ -59,10 +59,17 @@ def events(seed):
             found.append((first + rng.uniform(*AFTER_CLEAR), channel, rng.uniform(0.05, 0.2)))
 
     # one pile-up of two full-scale pulses 0.1 us apart, whose sum nears 0.9 V
-    channel = seed % CHANNELS
+    channel = seed % CHANNELS if seed else RECOVERY[0][1]
     start = rng.uniform(1.0e-6, 3.0e-6)
     found += [(start, channel, 0.45), (start + 0.1e-6, channel, 0.45)]
     return sorted(found)
+
+
+# Recovery: a full-scale pile-up on channel 0, then a normal event on it once
+# the pile-up's longer tail has fallen below the exit level, near 6.3 us,
+# beside a lone event on channel 7
+RECOVERY = [(0.8e-6, 0, 0.45), (0.9e-6, 0, 0.45), (3.0e-6, 7, 0.30), (7.0e-6, 0, 0.30)]
+RECOVERY_STOP = 10.5e-6
 
 
 def term(start, volts):
@@ -112,18 +119,26 @@ wrdata stress.dat v(in0) v(in1) v(in2) v(in3) v(in4) v(in5) v(in6) v(in7) v(vout
 """
 
 
+def sources(found):
+    lines = []
+    for channel in range(CHANNELS):
+        terms = [term(start, volts) for start, event_channel, volts in found if event_channel == channel]
+        if terms:
+            lines.append(f"bsrc{channel} src{channel} 0 v = " + "\n+ + ".join(terms))
+        else:
+            lines.append(f"vsrc{channel} src{channel} 0 0")
+    return "\n".join(lines)
+
+
 def write_decks():
     (HERE / "stress").mkdir(exist_ok=True)
     for seed in SEEDS:
-        lines = []
-        for channel in range(CHANNELS):
-            terms = [term(start, volts) for start, event_channel, volts in events(seed) if event_channel == channel]
-            if terms:
-                lines.append(f"bsrc{channel} src{channel} 0 v = " + "\n+ + ".join(terms))
-            else:
-                lines.append(f"vsrc{channel} src{channel} 0 0")
-        text = DECK.format(seed=seed, sources="\n".join(lines), stop=STOP * 1e6)
+        text = DECK.format(seed=seed, sources=sources(events(seed)), stop=STOP * 1e6)
         (HERE / "stress" / f"seed{seed}.sp").write_text(text)
+    text = DECK.format(seed="none", sources=sources(RECOVERY), stop=RECOVERY_STOP * 1e6)
+    text = text.replace("seed none: random arrivals, pile-ups and sub-trigger pulses",
+                        "recovery after a full-scale pile-up").replace("from seed none", "as its recovery case")
+    (HERE / "stress" / "recovery.sp").write_text(text)
 
 
 # --------------------------------------------------------------------- table
@@ -148,7 +163,7 @@ def judge(run, seed, supply):
         stopped = stop_time(log)
         row["result"] = f"stopped at {stopped * 1e6:.2f} us" if not math.isnan(stopped) else "no table written"
         return row
-    deck = reads.read_deck(HERE / "stress" / f"seed{seed}.sp")
+    deck = reads.read_deck(HERE / "stress" / (f"seed{seed}.sp" if seed else "recovery.sp"))
     try:
         result = reads.outcome(reads.load_table(table), supply, deck, reads.load_table(grants))
     except reads.MeasureError as error:
@@ -156,6 +171,13 @@ def judge(run, seed, supply):
         return row
     in_range = [read for read in result.reads if read.peak and read.peak.volts <= IN_RANGE[1] + 0.005]
     over = [read for read in result.reads if read.peak and read.peak.volts > IN_RANGE[1] + 0.005]
+    # the channel of the full-scale pile-up, read again after it
+    channel = seed % CHANNELS if seed else RECOVERY[0][1]
+    piled = [read for read in over if read.channel == channel]
+    later = [read for read in result.reads if read.peak and read.channel == channel
+             and piled and read.time > piled[0].time and read not in over]
+    row["after"] = ("no later event" if not later else
+                    ", ".join(f"{read.peak.volts:.3f} read {read.error * 1e3:+.2f} mV" for read in later))
     row.update(result="ran to the end", reads=len(result.reads), missed=len(result.missing),
                extra=len(result.unmatched), overlaps=len(result.overlaps),
                worst=max((abs(read.error) for read in in_range), default=math.nan) * 1e3,
@@ -169,13 +191,14 @@ def write_table(runs, out, command):
              "Each seed's deck applies random arrivals at 100 to 200 kcps a channel, pile-ups of two "
              "pulses 0.1 to 0.5 us apart, sub-trigger pulses of 30 to 90 mV, a small pulse about 0.5 to "
              "1.5 us after a channel's first clear, and one pile-up of two 0.45 V pulses 0.1 us apart "
-             "whose sum nears 0.9 V. Missed events and extra reads are listed as they come: under such "
+             "whose sum nears 0.9 V. The recovery deck applies that pile-up to channel 0 alone, then a 0.3 V "
+             "event on the same channel 6.2 us later, beside a lone 0.3 V event on channel 7. Missed events and extra reads are listed as they come: under such "
              "arrivals a channel loses the events of its dead time, and a pile-up is read as one event. "
              "The worst error is taken over the reads of peaks in the 0.15 to 0.45 V range. The figures "
              "come from the drawn slice as extracted and the other blocks as their netlists stood in the run.", "",
              "The table below gives one run per seed and corner.", "",
-             "| Seed | Corner | Result | Analysis CPU | Reads | Missed | Extra | Overlaps | Worst in-range error | Over-range pile-ups read |",
-             "|---|---|---|---|---|---|---|---|---|---|"]
+             "| Seed | Corner | Result | Analysis CPU | Reads | Missed | Extra | Overlaps | Worst in-range error | Over-range pile-ups read | Later reads on the full-scale pile-up's channel |",
+             "|---|---|---|---|---|---|---|---|---|---|---|"]
     failures = 0
     for run, seed, corner, supply in runs:
         row = judge(run, seed, supply)
@@ -183,8 +206,8 @@ def write_table(runs, out, command):
         def cell(key, form="{}"):
             value = row.get(key)
             return "" if value is None or (isinstance(value, float) and math.isnan(value)) else form.format(value)
-        lines.append(f"| {seed} | {corner} | {row['result']} | {cell('cpu', '{:.0f} s')} | {cell('reads')} | {cell('missed')} "
-                     f"| {cell('extra')} | {cell('overlaps')} | {cell('worst', '{:.2f} mV')} | {cell('over')} |")
+        lines.append(f"| {seed or 'recovery'} | {corner} | {row['result']} | {cell('cpu', '{:.0f} s')} | {cell('reads')} | {cell('missed')} "
+                     f"| {cell('extra')} | {cell('overlaps')} | {cell('worst', '{:.2f} mV')} | {cell('over')} | {cell('after')} |")
     lines += ["", f"Runs that did not end with a table read: {failures} of {len(runs)}.", ""]
     Path(out).write_text("\n".join(lines))
     return failures
@@ -205,7 +228,7 @@ def main(argv=None):
     runs = []
     for text in options.runs:
         seed, corner, supply, folder = text.split(":", 3)
-        runs.append((Path(folder), int(seed), corner, float(supply)))
+        runs.append((Path(folder), 0 if seed == "recovery" else int(seed), corner, float(supply)))
     failures = write_table(runs, options.out, options.command)
     print(f"stress: {len(runs) - failures} of {len(runs)} runs read, table in {options.out}")
     return 1 if failures else 0
