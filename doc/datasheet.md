@@ -100,6 +100,11 @@ synchronizer. One read takes 9 + SETTLE cycles of 20 ns, as listed below.
 | Clear | 2 | PRE rises and CLR of the latched address is high, the flag falls and the tree grants the next request |
 | Release | 1 | CLR falls and HOLD returns to VBL |
 
+SETTLE must be 2 or more. SAMPLE falls (SETTLE + 1) cycles of 20 ns after
+CONNECT rises, so SETTLE 0 and 1 sample after 20 and 40 ns, before the
+buffer has settled to 1 mV (45 to 47 ns, row settling in section 4). SETTLE 2
+samples after 60 ns, within the buffer's 60 ns settling limit.
+
 PRE and CONNECT never overlap, and SAMPLE falls one cycle before CONNECT.
 With the default SETTLE of 3 a read takes 240 ns and SAMPLE falls 80 ns after
 CONNECT rises, so eight queued flags are read in about 2 us. RST_N low puts
@@ -274,8 +279,7 @@ specification's stretch row), where leakage is largest.
 
 | SETTLE | Lone read | Queued reads apart | Eighth read after FLAG | Droop at ff, estimate |
 |---|---|---|---|---|
-| 0 | 180 ns | 160 ns | 1.22 us | 0.10 mV |
-| 1 | 200 ns | 180 ns | 1.38 us | 0.12 mV |
+| 2 | 220 ns | 200 ns | 1.54 us | 0.13 mV |
 | 3 | 240 ns | 220 ns | 1.70 us | 0.15 mV |
 | 5 | 280 ns | 260 ns | 2.02 us | 0.17 mV |
 | 7 | 320 ns | 300 ns | 2.34 us | 0.20 mV |
