@@ -270,11 +270,12 @@ proc trackpin {net key} {
     pin $net metal3 [expr {$lo - 0.15}] [expr {$y - 0.1}] [expr {$lo + 0.1}] [expr {$y + 0.1}]
 }
 
-# Kit row rails carried across the whole cell, labelled at the left
+# Kit row rails carried across the whole cell, each net labelled once at the
+# left; rows above the first are flipped, so the rails alternate
 proc rails {width {rows 1}} {
     for {set k 0} {$k <= $rows} {incr k} {
         set y [expr {$k * 3.78}]
         rect metal1 0 [expr {$y - 0.22}] $width [expr {$y + 0.22}]
-        pin [expr {$k % 2 ? "VDD" : "VSS"}] metal1 0 [expr {$y - 0.22}] 0.4 [expr {$y + 0.22}]
+        if {$k < 2} { pin [expr {$k ? "VDD" : "VSS"}] metal1 0 [expr {$y - 0.22}] 0.4 [expr {$y + 0.22}] }
     }
 }
