@@ -67,6 +67,13 @@ meas tran low_v  find offset_low  at=$&fall
 let high_mv = 1000 * abs(high_v)
 let low_mv  = 1000 * abs(low_v)
 let residual_mv = (high_mv + low_mv + abs(high_mv - low_mv)) / 2
+
+* A BUS that did not start where the initial condition puts it would pass
+* without being precharged, so it is reported as a residual of 1 V.
+meas tran start_high find v(bus_high) at=4n
+meas tran start_low  find v(bus_low)  at=4n
+let misstarted = (abs(start_high - 0.45) gt 0.01) + (abs(start_low - 0.15) gt 0.01)
+let residual_mv = (misstarted gt 0) ? 1000 : residual_mv
 echo "residual limit $&limit mV, from 0.45 V $&high_mv mV, from 0.15 V $&low_mv mV"
 print residual_mv
 .endc
