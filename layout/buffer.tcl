@@ -39,7 +39,7 @@ set xPair [next 18 0.3]
 set pairWell [list 0.3 [expr {$cursor - $gap + 2.0}]]
 set cursor [expr {[lindex $pairWell 1] + 3.2}]
 set vddWell [expr {$cursor - 1.0}]
-set xTail [next 20 1]
+set xTail [next 22 1]
 set xVcp [next 1 2]
 set xCasp [next 8 0.3]
 set xLoad [next 4 0.5]
@@ -52,7 +52,8 @@ set rowEnd [expr {$cursor - $gap}]
 
 # NMOS row
 set cursor 0.8
-set xFold [next 17 4]
+set xFold [next 16 4]
+set xFoldref [next 1 4]
 set xCasnp [next 5 0.5]
 set xCasnn [next 5 0.5]
 set xVcn [next 5 0.5]
@@ -78,9 +79,9 @@ device xpair pmos 5 0.3 18 $xPair $yP C2 C1 \
     {TAIL INP INP INN INN INN INN INP INP INP INP INN INN INN INN INP INP TAIL}
 
 # Tail, then the VCN and fold-sink feeds, all VBP units sharing VDD strips
-device xtail pmos 4 1 20 $xTail $yP C2 C1 \
-    {VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD VSINK VDD VCN VDD} \
-    [lrepeat 20 VBP]
+device xtail pmos 4 1 22 $xTail $yP C2 C1 \
+    {VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD TAIL VDD VSINK VDD VCN VDD} \
+    [lrepeat 22 VBP]
 device xvcp pmos 2 2 1 $xVcp $yP C2 C1 {VDD VCP} {VCP}
 
 # Cascodes and the mirror load, interleaved Mloadp Mloadn Mloadn Mloadp
@@ -101,10 +102,11 @@ device xsinkup nmos 4 1 14 $xSinkUp $yP C2 C1 [alternate 14 VSS OUT] [lrepeat 14
 
 # ------------------------------------------------------------------ NMOS row
 # Fold sinks interleaved like the pair, Mfoldp on FOLDP and Mfoldn on FOLDN,
-# with their reference Mfoldref as the last finger
-device xfold nmos 4 4 17 $xFold $yN C1 C0 \
-    {VSS FOLDP VSS FOLDN VSS FOLDN VSS FOLDP VSS FOLDP VSS FOLDN VSS FOLDN VSS FOLDP VSS VSINK} \
-    [lrepeat 17 VSINK]
+# then their reference Mfoldref, narrower for the 9:1 ratio
+device xfold nmos 4 4 16 $xFold $yN C1 C0 \
+    {VSS FOLDP VSS FOLDN VSS FOLDN VSS FOLDP VSS FOLDP VSS FOLDN VSS FOLDN VSS FOLDP VSS} \
+    [lrepeat 16 VSINK]
+device xfoldref nmos 3.56 4 1 $xFoldref $yN C1 C0 {VSS VSINK} {VSINK}
 
 # NMOS cascodes and their bias diodes
 device xcasnp nmos 4 0.5 5 $xCasnp $yN C1 C0 {FOLDP FIRST FOLDP FIRST FOLDP FIRST} [lrepeat 5 VCN]
@@ -119,11 +121,13 @@ device xsinklow nmos 4 1 13 $xSinkLow $yN C1 C0 [alternate 13 VSS OUT] [lrepeat 
 # ---------------------------------------------------------------- zero resistor
 # Rnull stands along the right edge. Its lower head carries ZERO straight up
 # a via stack to the island of the Miller capacitor's top plate, and its upper
-# head FIRST down to the FIRST track.
+# head FIRST down to the FIRST track. The lower head is kept 12.74 um below
+# the middle of the cell, so that the ZERO stack stays clear of the Miller
+# capacitor's bottom plate.
 set xNull [expr {$rowEnd + 1.5}]
 set width [expr {$xNull + 2.2}]
-set yNull [expr {$height / 2}]
-set lNull 25.0
+set lNull 22.0
+set yNull [expr {$height / 2 - 12.5 + $lNull / 2}]
 place xnull rppd $xNull $yNull [list w 1 l $lNull bar 0 guard 0]
 set yZero [expr {$yNull - $lNull / 2 - 0.24}]
 set yFirst [expr {$yNull + $lNull / 2 + 0.24}]

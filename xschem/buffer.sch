@@ -14,12 +14,12 @@ C {ipin.sym} -400 -380 0 0 {name=p4 lab=INN}
 C {opin.sym} -400 -340 0 0 {name=p5 lab=OUT}
 C {ipin.sym} -400 -300 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -400 -260 0 0 {name=p7 lab=VBN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=Mtail w=64u l=1u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -500 0 0 {name=Mtail w=72u l=1u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -530 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} -20 -500 0 0 {name=l2 sig_type=std_logic lab=VBP}
 C {lab_pin.sym} 20 -470 0 1 {name=l3 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 -500 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {16 VBP units, 16 uA, saturated from 0.1 V} -60 -450 0 0 0.2 0.2 {}
+T {18 VBP units, 18 uA, saturated from 0.1 V, the slew current} -60 -450 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -500 0 0 {name=Mloadp w=10u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 620 -530 0 1 {name=l5 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 580 -500 0 0 {name=l6 sig_type=std_logic lab=MIRROR}
@@ -80,22 +80,22 @@ C {lab_pin.sym} 880 -300 0 0 {name=l42 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 920 -270 0 1 {name=l43 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 920 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches Mcaspp} 840 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=Rnull w=1e-6 l=25e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=Rnull w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -330 0 1 {name=l45 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1200 -270 0 1 {name=l46 sig_type=std_logic lab=ZERO}
-T {6.5 kOhm, zero placed on the output pole} 1140 -230 0 0 0.2 0.2 {}
+T {5.7 kOhm, zero set for the phase margin at ss and ff} 1140 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=Mvcn w=20u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l47 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1480 -300 0 0 {name=l48 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1520 -270 0 1 {name=l49 sig_type=std_logic lab=VCNLOW}
 C {lab_pin.sym} 1520 -300 0 1 {name=l50 sig_type=std_logic lab=VSS}
-T {same size as the cascodes, at a quarter of their current} 1440 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Mfoldref w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {same size as the cascodes, at 2 of their 9 uA} 1440 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 -300 0 0 {name=Mfoldref w=3.56u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 -330 0 1 {name=l51 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 1780 -300 0 0 {name=l52 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 1820 -270 0 1 {name=l53 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1820 -300 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {an eighth of a fold sink at 2 uA} 1740 -250 0 0 0.2 0.2 {}
+T {a ninth of a fold sink at 2 uA} 1740 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -300 0 0 {name=Mvcpfeed w=2u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 -330 0 1 {name=l55 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 2080 -300 0 0 {name=l56 sig_type=std_logic lab=VBN}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 20 70 0 1 {name=l77 sig_type=std_logic lab=FOLDP}
 C {lab_pin.sym} -20 100 0 0 {name=l78 sig_type=std_logic lab=VSINK}
 C {lab_pin.sym} 20 130 0 1 {name=l79 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 20 100 0 1 {name=l80 sig_type=std_logic lab=VSS}
-T {16 uA, long L for low gm/Id (offset) and high ro} -60 150 0 0 0.2 0.2 {}
+T {18 uA, the whole tail in slew, long L for low gm/Id (offset) and high ro} -60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 100 0 0 {name=Mfoldn w=32u l=4u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 70 0 1 {name=l81 sig_type=std_logic lab=FOLDN}
 C {lab_pin.sym} 280 100 0 0 {name=l82 sig_type=std_logic lab=VSINK}
