@@ -145,7 +145,8 @@ C {lab_pin.sym} 1220 70 0 1 {name=l85 sig_type=std_logic lab=OUT}
 C {lab_pin.sym} 1180 100 0 0 {name=l86 sig_type=std_logic lab=VBN}
 C {lab_pin.sym} 1220 130 0 1 {name=l87 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 100 0 1 {name=l88 sig_type=std_logic lab=VSS}
-T {54 VBN units, pulls 2 pF down faster than the first stage slews} 1140 150 0 0 0.2 0.2 {}
+T {27 fingers of 4 um, about a fifth more current than 54 VBN units of 2 um,
+so that 2 pF is pulled down faster than the first stage slews} 1140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 100 0 0 {name=Cvcn model=cap_cmim w=13.5e-6 l=24e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 70 0 1 {name=l89 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1500 130 0 1 {name=l90 sig_type=std_logic lab=VSS}

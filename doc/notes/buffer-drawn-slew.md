@@ -49,3 +49,15 @@ The variants below were run by hand on the merged extraction of the first layout
 A spare track on each side of TAIL in the upper channel lowered its wiring from 50.5 fF to 44.1 fF, which is worth about 0.5 % of slew, and it made the cell 0.84 um taller. It was not kept.
 
 The n-well of the input pair sits on TAIL, and its capacitance to the substrate is in neither the schematic nor the extracted netlist. Each 10 fF on TAIL costs about 0.9 % of the rising slew, so the fix keeps about 9 % above the limit at ss.
+
+## Output sink
+
+The drawn buffer's Msink has 27 fingers of 4 um in place of the schematic's
+54 of 2 um, and its VBN reference in the bias cell has 2 um fingers, so the
+sink carries about a fifth more than its 54 units: the buffer drew 106.2 uA
+at tt against 93.8 uA before it was drawn (biasop). With 22 fingers of 4 um
+(98.4 uA at tt with the 18 uA tail) the falling slew came to 14.83 V/us at ss
+and 14.99 V/us at tt and ff, below the 15 V/us of the architecture, section
+2, and the phase margin at ff to 61.7 degrees (bufos and bufac on the
+extracted buffer). The 27 fingers stay, so the buffer draws 111.1 uA at tt
+and the sink's current follows its fingers' width as well as VBN.
