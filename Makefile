@@ -15,7 +15,7 @@ KLAYOUT  ?= $(or $(PYTHON_EXE),python3)
 DRAWN    := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/*.tcl)))
 LAYOUTS  := $(DRAWN:%=$(BUILD)/layout/%.gds)
 
-.PHONY: all netlists rtl seq layout extract rules picture plots test pytest signoff readout crossings clean
+.PHONY: all netlists rtl seq layout extract rules picture pairnode plots test pytest signoff readout crossings clean
 
 all: netlists rtl layout extract
 
@@ -69,6 +69,15 @@ extract: $(MERGED)
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/layout/%.gds $(NETLISTS) tools/merge_fingers.py
 	signoff extract signoff/core.toml $*
 	$(PYTHON) tools/merge_fingers.py $(BUILD)/extracted/$*.spice $@
+
+# Trial pair node of the floorplan, outside the product cells: drawn from
+# the slice and tgsw GDS and extracted by Magic, capacitance only
+pairnode: $(BUILD)/layout/slice.gds $(BUILD)/layout/tgsw.gds
+	@rm -rf $(BUILD)/layout/pairnode && mkdir -p $(BUILD)/layout/pairnode
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/trial/pairnode.tcl </dev/null >$(BUILD)/layout/pairnode/magic.log 2>&1
+	@! grep -i 'error' $(BUILD)/layout/pairnode/magic.log || false
+	@test -s $(BUILD)/layout/pairnode/pairnode.flat.spice || (echo "pairnode: Magic wrote no netlist" >&2; false)
+	$(PYTHON) layout/trial/pairnode_caps.py $(BUILD)/layout/pairnode
 
 # Picture of the drawn slice for the documents, committed with its generator
 picture: $(LAYOUTS)
