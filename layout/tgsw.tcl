@@ -14,7 +14,7 @@ set xNor  0.8
 set xInv  2.72
 set top [channel Cg 5.2 {} {PG NG}]
 set ySw [expr {$top + 1.57}]
-set top [channel Cs [expr {$ySw + 1.4}] {A B} {}]
+set top [channel Cs [expr {$ySw + 1.4}] {A - B} {}]
 set yTop [expr {$top + 0.8}]
 
 # ------------------------------------------------------------------ kit cells

@@ -26,7 +26,7 @@ set xOut    55.0
 set yL      -1.5
 set yM      -3.0
 set ySwTop  -4.0
-set ySw     [expr {$ySwTop - 10.23}]
+set ySw     [expr {$ySwTop - 10.65}]
 set xSw     [expr {$pitch - 3.08}]
 set lengthM 120.0
 
