@@ -42,12 +42,32 @@ for a wider corridor or a larger hold capacitor.
 ## 3 The path
 
 C_path must stay within 100 fF at every corner, and the eight channels
-within 5 fF of one another (architecture, section 9.2). The figure of one
-drawn pair node, two slices with their leaf switches, the upper tgsw and its
-M wire, is given in section 4 once it is extracted. Until the top is drawn,
-the README's C_path tally carries the tree's estimated wires.
+within 5 fF of one another (architecture, section 9.2). The `cpath` bench
+(`signoff sim signoff/core.toml cpath --corner C`, drawn slices, tgsw, prech
+and buffer, the tree's estimated wires) gives 104.5, 108.1 and 100.9 fF at
+tt, ss and ff. Its estimates of 10 fF on L0 and 15 fF each on M0 and BUS
+are larger than the drawn pair node gives (section 4).
 
 ## 4 Pair node
 
-Not drawn yet. The trial layout of one pair node and its M wire, and its
-extracted C_path, are still open in `signoff/pending` (key pair-node).
+`make pairnode` draws one pair node outside the product cells
+(`layout/trial/pairnode.tcl`): two slices at the 60 um pitch, the odd one
+mirrored so that the two OUT pins face each other on the slices' lower edge,
+L on its corridor track between them, the upper tgsw, and a 120 um Metal3
+stub of M standing for its run to the middle node. Magic extracts it with
+capacitance only, at the typical corner of the extraction. The figures are
+listed below.
+
+| Node | Capacitance |
+|---|---|
+| L, whole net (two OUT, the switch's A, the corridor wire) | 24.61 fF |
+| OUT inside one slice | 10.87 fF |
+| L beyond the cells | 2.07 fF |
+| M, whole net (the switch's B, the stub) | 6.15 fF |
+| M beyond the cells, 120 um | 5.28 fF |
+
+With these wires in place of the estimates on L0 and M0, and BUS still at
+its estimated 15 fF, the cpath figures of section 3 come to about 86.9,
+90.4 and 83.3 fF at tt, ss and ff, within the 100 fF of the plan. The
+floorplan therefore keeps C_hold at 5 pF and the slice at its height. The
+top's own extraction replaces this estimate.
