@@ -68,6 +68,6 @@ listed below.
 
 With these wires in place of the estimates on L0 and M0, and BUS still at
 its estimated 15 fF, the cpath figures of section 3 come to about 86.9,
-90.4 and 83.3 fF at tt, ss and ff, within the 100 fF of the plan. The
+90.4 and 83.2 fF at tt, ss and ff, within the 100 fF of the plan. The
 floorplan therefore keeps C_hold at 5 pF and the slice at its height. The
 top's own extraction replaces this estimate.
