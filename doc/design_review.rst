@@ -386,7 +386,11 @@ The lesser findings of the review of the built specification are carried
 as follows. The datasheet states what an over-range pile-up reads at each
 corner and that the channel recovers (``make stress``). The dead time's
 spread over comparator mismatch at ff is in ``doc/deadtime.md``. The
-buffer's tail capacitance comes from its drawn well once the buffer is drawn.
+drawn buffer's TAIL carries 48.5 fF of extracted wiring and junctions in
+place of the estimated 40 fF, but Magic's extraction for this kit holds no
+n-well capacitance to the substrate, so the pair's well on TAIL (about 22
+to 30 fF by hand) is still in no simulation; the slew row keeps about 9 %
+of margin at ss, and 10 fF on TAIL costs about 0.9 % of it.
 
 The lesser findings of the first review are carried as follows. The eighth queued
 read at SETTLE = 7 comes about 3.1 us after its peak, and the datasheet ties
