@@ -151,7 +151,7 @@ stress: all
 	-signoff sim signoff/stress.toml $(SEEDS:%=stress%) --corner tt,ss,ff -j $(JOBS) --out $(STRESS)/main >$(BUILD)/stress.log 2>&1
 	-signoff sim signoff/stress.toml stress1 --corner ff_low --out $(STRESS)/low >>$(BUILD)/stress.log 2>&1
 	-signoff sim signoff/stress.toml recovery --corner tt,ss,ff -j $(JOBS) --out $(STRESS)/recovery >>$(BUILD)/stress.log 2>&1
-	$(PYTHON) benches/stress.py table --out doc/stress.md --command "make stress" \
+	$(PYTHON) benches/stress.py table --out doc/stress.md --command "make stress" --run "$(RUN)" \
 	    $(foreach s,$(SEEDS),$(foreach c,tt:1.2 ss:1.08 ff:1.32,$(s):$(subst :,:,$(c)):$(STRESS)/main/spec/stress$(s)/$(word 1,$(subst :, ,$(c))))) \
 	    1:ff_low:1.08:$(STRESS)/low/spec/stress1/ff_low \
 	    $(foreach c,tt:1.2 ss:1.08 ff:1.32,recovery:$(c):$(STRESS)/recovery/spec/recovery/$(word 1,$(subst :, ,$(c))))

@@ -332,3 +332,20 @@ configuration. Its whole-circuit runs took 9.7 to 10.8 ms of CPU an
 iteration, against 12.3 to 14.0 ms in the run of section 9 on cores 0 and 1,
 with the same iterations within 0.1%. The same work on the slower pair would
 come to about 8,600 to 8,900 CPU-s, still within the 150 CPU-minutes.
+
+## 12 Gear integration chosen on stress stimuli
+
+Trapezoidal integration at trtol 3, chosen on the benches' own stimuli,
+stopped three of eleven whole-circuit runs of other stimuli with "Timestep
+too small" between 6.8 and 7.8 us, and gear with the same step and trtol ran
+them to the end. The readout and all-flags decks therefore run gear, KLU, a
+1 ns step and trtol 3, and the seeded stress decks of `make stress` (five
+seeds at tt, ss and ff, the first seed at ff with 1.08 V, and a recovery case)
+were run with the same options: all nineteen ran to their end
+(`doc/stress.md`, runs of commit 613b8dd with the decks of that commit and
+the recovery deck of commit dbf4db4, up to eleven simulations sharing the
+eight cores). On the readout deck at tt, with the drawn leaves of commit
+d14191c, gear took 68,684 iterations against 61,074 for trapezoidal
+integration in section 8, 12.5 % more; its 1,060 s of analysis were taken
+with every core of the machine busy, so they overstate the cost on an idle
+core.
