@@ -83,7 +83,7 @@ pairnode: $(BUILD)/layout/slice.gds $(BUILD)/layout/tgsw.gds
 picture: $(LAYOUTS)
 	$(KLAYOUT) tools/layout_png.py doc/slice-layout.png $(BUILD)/layout/slice.gds
 	$(KLAYOUT) tools/layout_png.py doc/cells-analog.png $(addprefix $(BUILD)/layout/,slice.gds buffer.gds bias.gds)
-	$(KLAYOUT) tools/layout_png.py doc/cells-logic.png $(addprefix $(BUILD)/layout/,chctl.gds addrenc.gds tgsw.gds prech.gds)
+	$(KLAYOUT) tools/layout_png.py doc/cells-logic.png $(addprefix $(BUILD)/layout/,arbnode.gds chctl.gds addrenc.gds tgsw.gds prech.gds)
 
 # Datasheet curves from the outputs of a whole signoff run of suktree.toml
 RUN ?= signoff run of this checkout

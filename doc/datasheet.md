@@ -75,6 +75,28 @@ VSS, never into VBL. The channel then waits until its input is below VBL less
 the comparator's rising trip before it can track again, so the tail of a pulse
 that was read cannot trigger it twice.
 
+A clear leaves HOLD at VSS, and HOLD returns to VBL through the baseline
+resistor with a time constant near 0.46 us. Until it is back, the trigger
+level lies below the one of section 10 by VBL less HOLD, as listed below
+from the baseline bench at ss (channel c after its clear, in the CI run
+of section 4, every leaf drawn and extracted). An 80 mV pulse that starts 0.5 us after a clear is not flagged
+(own row after_clear_read, section 4).
+
+| Time since the clear | 0.25 us | 0.5 us | 1.0 us | 1.5 us | 2.0 us |
+|---|---|---|---|---|---|
+| Trigger level below its settled value, ss | 71.2 mV | 53.3 mV | 30.0 mV | 16.9 mV | 9.5 mV |
+
+A pile-up whose sum passes the 0.45 V input range is held as far as the
+peak detector can follow it and read as one event. In the seeded stress runs
+(`make stress`, `doc/stress.md`) a pile-up of two 0.45 V pulses 0.1 us apart,
+whose sum reaches 0.899 V, was read as 0.839 V at tt, 0.712 V at ss and
+0.887 V at ff, and sums up to 1.36 V were read as at most 0.88 V at tt,
+0.71 V at ss and 1.09 V at ff. At ss such a read can lie nearer an earlier,
+smaller peak of the same channel than the pile-up's own. The pile-up's
+longer tail keeps the channel in WAIT for longer, after which it reads its
+next event normally: a 0.3 V event 6.2 us after the pile-up was read within
+0.44 mV at every corner.
+
 ### 3.2 Arbitration
 
 Each of the seven mutex nodes passes the OR of its two requests upward and
@@ -319,21 +341,39 @@ operating points of those cells alone in earlier runs of the same netlists.
 
 ## 9 Area and layout
 
-The channel slice is drawn in Magic from the kit's device generators
-(`layout/slice.tcl`). It is 60 um wide and 3,819.3 um2, against the 4,000 um2
-of the plan. The OTA's input pair is drawn in common centroid in its own
-n-well tied to its common source, the comparator's pair in common centroid in
-a well on its own common source, and the 5 pF MIM lies over the devices with
-its bottom plate on VSS. VDD, VSS, VBP, VBN and VBL run across the cell on
-Metal3, so slices abut. The slice passes signoff's DRC with no error and its
-LVS matches. The kit's LU.b distance and the wide-metal spacing, measured by
-the project's own scripts, show no violation.
+Every leaf cell is drawn in Magic by a short script of its own in `layout/`,
+from the kit's device generators and the kit's standard cells, with the
+drawing primitives shared in `layout/draw.tcl` and no router. Each passes
+signoff's DRC with no error, its LVS matches, and it is extracted with its
+capacitances. The kit's LU.b distance and the wide-metal spacing, measured
+by the project's own scripts, show no violation on any of them. The cells
+are listed below with their matching.
+
+| Cell | Outline | Area | Matching |
+|---|---|---|---|
+| slice | 60.00 x 63.66 um | 3,819.3 um2 | OTA and comparator pairs in common centroid, a dummy finger at each end, their wells 2 um or more from both halves; 5 pF MIM over the devices; IN on the upper edge, OUT on the lower edge |
+| buffer | 121.14 x 28.61 um | 3,404.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
+| bias | 161.77 x 28.60 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy at each end, decoupling MIMs over the devices |
+| arbnode | 22.08 x 8.00 um | 176.6 um2 | NAND pair and filter drawn as mirror images about the VDD rail |
+| chctl | 34.08 x 4.39 um | 149.6 um2 | One row of kit cells |
+| addrenc | 19.68 x 4.39 um | 86.4 um2 | One row of kit cells |
+| tgsw | 5.04 x 10.23 um | 51.6 um2 | NMOS and PMOS side by side, the leaf switch's devices |
+| prech | 4.56 x 4.39 um | 20.0 um2 | One MOS and one kit cell |
+
+![The slice, buffer and bias cell](cells-analog.png)
+
+![arbnode, chctl, addrenc, tgsw and prech](cells-logic.png)
+
+The slice's layout in detail is shown below.
 
 ![Layout of the slice](slice-layout.png)
 
-The rest of the IP (bias, channel controllers, arbiter, switches, precharge,
-buffer) is not drawn, so no area of the whole block is given. The sequencer's
-placed and routed area from the stock flow is given in section 3.4.
+The cells add up to 41,386 um2 for eight channels, against the analog top's
+45,000 um2. The floorplan note (`doc/floorplan.md`) gives the area table and
+the extracted pair node that fixes the path's capacitance. The analog top
+itself is not drawn yet, so no outline or pin map of the whole block is
+given. The sequencer's placed and routed area from the stock flow is given
+in section 3.4.
 
 ## 10 Limits not met
 
