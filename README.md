@@ -205,16 +205,19 @@ failed is on the pending list, and is not a sign-off. `tools/setup.sh`
 installs the packages that the build needs and checks the rest.
 
 ```
-bash tools/setup.sh && make readout     # the readout bench at tt, extracted slice: its reads, errors and time
+bash tools/setup.sh && make readout     # the readout bench at tt on the drawn leaves: its reads, errors and time
 bash tools/setup.sh && make test        # build, pytest, own layout checks, then signoff run of both configurations
-make layout extract rules picture       # draw the slice, extract it, run the own layout checks, redraw the picture
+make layout extract rules picture       # draw every leaf, extract it, run the own layout checks, redraw the pictures
+make pairnode                           # the trial pair node of the floorplan, drawn and extracted (doc/floorplan.md)
 make crossings                          # block benches at four crossings of the corners (outside CI), into doc/crossings.md
+make stress RUN="commit X"              # seeded stress runs of the whole circuit (outside CI), into doc/stress.md
+make deadtime                           # the dead time over 40 mismatch samples at ff (outside CI), into doc/deadtime.md
 make plots RUN="CI run of commit X"     # datasheet curves from build/signoff/suktree of a whole run (needs matplotlib)
 ```
 
 `make test` is the test command that CI (`.ci/run`) calls: it builds the
 netlists, the sequencer, the layout and its extraction, runs the pytest
-tests, the own layout checks, then `signoff run signoff/slice.toml` and
+tests, the own layout checks, then `signoff run signoff/core.toml` and
 `signoff run signoff/suktree.toml`, and fails if either fails. CI then prints
 `signoff/pending` and its own CPU time. The last lines of the two signoff
 runs in the CI run of section 8 were:
@@ -230,15 +233,15 @@ SIGNOFF OPEN suktree (not signed off): 1 passed; open: spec; not applicable: loc
 |---|---|
 | `xschem/` | Leaf cells, one block a schematic: slice, pdota, pdhold, cmpr, chctl, arbnode, tgsw, prech, addrenc, buffer, bias |
 | `spice/` | Hand-written upper levels: `tree.spice`, `suktree.spice` |
-| `layout/slice.tcl` | The slice drawn in Magic |
+| `layout/` | One Magic script per drawn leaf (slice, buffer, bias, arbnode, chctl, addrenc, tgsw, prech), the shared drawing primitives `draw.tcl`, and the trial pair node in `trial/` |
 | `rtl/readseq.sv` | Read sequencer |
 | `flow/` | The sequencer's stock OpenROAD flow: script, settings, constraints, timing and the activity testbench |
-| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper, the sequencer's testbenches, the mutex and model command benches with the model's block decks |
+| `benches/` | ngspice decks, the sequencer harness for d_cosim and its wrapper, the sequencer's testbenches, the mutex and model command benches with the model's block decks, and the stress decks with their generator (`stress.py`, `stress/`) |
 | `suktree/` | Python model and measurement code (reads at the falling edge of SAMPLE, the mutex sweep, the model's block measurements) |
-| `tools/` | Set-up, the finger merge of the extracted slice, the own LU.b and wide-metal checks, the layout picture, the datasheet's curves, the GDS marker layers |
+| `tools/` | Set-up, the finger merge of the extracted cells, the own LU.b and wide-metal checks, the layout pictures, the datasheet's curves, the GDS marker layers |
 | `tests/` | pytest tests; `tests/cases/` holds their inputs with their generators, `tests/faults/` the planted bugs |
-| `signoff/` | Configurations, the locked limits (copies), the crossings configuration and the pending list |
-| `doc/` | Datasheet with its curves, the model's document, design review table, notes on design failures, the crossings table and the layout picture |
+| `signoff/` | The configurations of the drawn core and of the whole IP, the locked limits (copies), the crossings, stress and dead-time configurations, and the pending list |
+| `doc/` | Datasheet with its curves, the model's document, the floorplan note, design review table, notes on design failures, the crossings, stress and dead-time tables, and the layout pictures |
 
 ## 8 Run times
 
