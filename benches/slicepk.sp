@@ -66,7 +66,9 @@ xbuf vdd 0 bus vout vout vbp vbn buffer
 cadc vout 0 2p
 
 * chgtol of 1 fC, as in the mismatch deck, holds the chctl latches and takes
-* about 30% less CPU than 0.1 fC, with the same figures within 0.01 mV.
+* about 30% less CPU than 0.1 fC, with the same figures within 0.01 mV. The
+* maximum step is 1 ns, also as in the mismatch deck, because with 5 ns the
+* 0.3 V read at ss stopped as its FLAG rose once the tree switches were drawn.
 .option method=gear reltol=1e-4 chgtol=1e-15
 
 .control
@@ -75,7 +77,7 @@ save v(in) v(vout) v(flag)
 foreach amplitude 0.15 0.3 0.45
   alterparam peak = $amplitude
   reset
-  tran 0.5n 3.2u 0 5n
+  tran 0.5n 3.2u 0 1n
   meas tran peak_in max v(in) from=0.5u to=2.9u
   meas tran out find v(vout) at=3.1u
   meas tran flagged when v(flag)=0.6 rise=1
