@@ -66,8 +66,12 @@ listed below.
 | M, whole net (the switch's B, the stub) | 6.15 fF |
 | M beyond the cells, 120 um | 5.28 fF |
 
-With these wires in place of the estimates on L0 and M0, and BUS still at
-its estimated 15 fF, the cpath figures of section 3 come to about 86.9,
-90.4 and 83.2 fF at tt, ss and ff, within the 100 fF of the plan. The
-floorplan therefore keeps C_hold at 5 pF and the slice at its height. The
-top's own extraction replaces this estimate.
+With these wires in place of the estimates of 10 and 15 fF on L0 and M0,
+and BUS still at its estimated 15 fF, the cpath deck gives 85.7, 87.4 and
+83.9 fF at tt, ss and ff (a copy of the deck with those two loads changed,
+run at commit 9a07275 of the slice and tgsw), within the 100 fF of the plan.
+In a balanced H the M wire runs about 180 um rather than 120 um, which adds
+about 2.6 fF at the isolated line's 0.044 fF/um, and a real corridor with
+neighbours reads higher. The floorplan therefore keeps C_hold at 5 pF and
+the slice at its height, and the top's own extraction replaces this
+estimate.
