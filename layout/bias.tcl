@@ -131,16 +131,7 @@ toplate [expr {[lindex [dict get $plate xcvbn] 0] + 2.0}] C1:l:VBN
 
 # ------------------------------------------------------------------ tracks
 set rails {C1:l:VDD C1:l:VSS}
-foreach key $rails {
-    reach $key 0.15
-    reach $key [expr {$width - 0.15}]
-}
-tracks
-foreach key $rails {
-    set net [lindex [split $key :] 2]
-    set y [dict get $track $key]
-    pin $net metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
-}
+railtracks $rails
 puts "bias outline: [format %.2f $width] x [format %.2f $height] um"
 
 finish bias

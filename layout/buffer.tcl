@@ -210,16 +210,7 @@ riser VSS   [expr {$xSinkLow - 4.0}] {C1:l:VSS C2:l:VSS}
 
 # ------------------------------------------------------------------ tracks
 set rails {C1:l:VSS C2:l:VDD}
-foreach key $rails {
-    reach $key 0.15
-    reach $key [expr {$width - 0.15}]
-}
-tracks
-foreach key $rails {
-    set net [lindex [split $key :] 2]
-    set y [dict get $track $key]
-    pin $net metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
-}
+railtracks $rails
 puts "buffer outline: [format %.2f $width] x [format %.2f $height] um"
 
 finish buffer

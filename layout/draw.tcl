@@ -222,6 +222,22 @@ proc tracks {} {
     }
 }
 
+# Rails across the whole cell, every channel track, and a pin at the left
+# end of each rail so that cells abut
+proc railtracks {rails} {
+    global track width
+    foreach key $rails {
+        reach $key 0.15
+        reach $key [expr {$width - 0.15}]
+    }
+    tracks
+    foreach key $rails {
+        set net [lindex [split $key :] 2]
+        set y [dict get $track $key]
+        pin $net metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
+    }
+}
+
 # Vertical M4 joining every listed track of a net, optionally down to the
 # bottom edge as a pin
 proc riser {net x keys {pin 0}} {

@@ -198,15 +198,6 @@ riser OUT  55.0 {Ch3:l:OUT Ch5:l:OUT} 1
 riser HOLD $xHold {Ch1:l:HOLD Ch3:l:HOLD Ch5:l:HOLD Ch5:u:HOLD} 1
 
 # ------------------------------------------------------------------ tracks
-foreach key $rails {
-    reach $key 0.15
-    reach $key [expr {$width - 0.15}]
-}
-tracks
-foreach key $rails {
-    set net [lindex [split $key :] 2]
-    set y [dict get $track $key]
-    pin $net metal3 0 [expr {$y - 0.1}] 0.4 [expr {$y + 0.1}]
-}
+railtracks $rails
 
 finish slice
