@@ -5,14 +5,6 @@
 source layout/draw.tcl
 begin bias
 
-set gap 0.8
-proc next {nf l} {
-    global cursor gap
-    set span [expr {$nf * ($l + 0.38)}]
-    set x [grid [expr {$cursor + 0.15 + $span / 2}]]
-    set cursor [expr {$cursor + $span + 0.3 + $gap}]
-    return $x
-}
 
 # Two-finger units sharing a source strip, one drain net per unit
 proc shared {source drains} {

@@ -5,16 +5,6 @@
 source layout/draw.tcl
 begin buffer
 
-# Devices are placed left to right from a cursor, with gap um of diffusion
-# space between neighbours.
-set gap 0.8
-proc next {nf l} {
-    global cursor gap
-    set span [expr {$nf * ($l + 0.38)}]
-    set x [grid [expr {$cursor + 0.15 + $span / 2}]]
-    set cursor [expr {$cursor + $span + 0.3 + $gap}]
-    return $x
-}
 
 # ------------------------------------------------------------------ floorplan
 # Rows from the bottom: the NMOS row, its substrate tie, then the PMOS row

@@ -136,6 +136,17 @@ proc attach {inst pin key {offset {}}} {
     return $x
 }
 
+# Devices placed left to right from a cursor, with gap um of diffusion
+# space between neighbours; returns the centre of an nf-finger device
+set gap 0.8
+proc next {nf l} {
+    global cursor gap
+    set span [expr {$nf * ($l + 0.38)}]
+    set x [grid [expr {$cursor + 0.15 + $span / 2}]]
+    set cursor [expr {$cursor + $span + 0.3 + $gap}]
+    return $x
+}
+
 # ------------------------------------------------------------------ channels
 # Each channel holds a lower group of tracks for the strips of the row below
 # and an upper group for the gates of the row above, so that their M2 stubs
