@@ -111,43 +111,62 @@ per microsecond (`seqflow`), so the IP draws 393.6 uW against 400 uW. The four
 crossings of the corners (`make crossings`, outside CI) are tabled in
 `doc/crossings.md`.
 
-## 3 The drawn slice
+## 3 The drawn cells
 
-![Layout of the slice](doc/slice-layout.png)
+![The slice, buffer and bias cell](doc/cells-analog.png)
 
-`layout/slice.tcl` draws the slice in Magic from the kit's device generators,
-with no router: device rows with Metal2 stubs up into Metal3 channel tracks
-and Metal4 risers between them. The OTA pair is in common centroid in its own
-n-well tied to its common source, the comparator pair in common centroid in a
-well on its own common source, the 5 pF MIM lies over all devices with its
-bottom plate on VSS, and VDD, VSS, VBP, VBN and VBL run across the cell on
-Metal3 so that slices abut. The cell is 60 um wide and 3,819.3 um2 (signoff's
-figure `slice.area_um2`), against 4,000 um2. Besides signoff's DRC and LVS,
-`make rules` runs two own checks on the GDS: the distance of every active area
-from a substrate or well tie (LU.b) and the spacing of wide metal, both with
-no violation; the planted fault `no_substrate_tie` removes the substrate tie
-in a copy and is caught by the first.
+![arbnode, chctl, addrenc, tgsw and prech](doc/cells-logic.png)
 
-Extracted capacitance of the slice's nodes to everything else, summed from
-`build/extracted/slice.merged.spice` (typical corner of the extraction):
-HOLD 56.9 fF, IN 23.0 fF, OUT 7.4 fF, FB 12.6 fF, the OTA output 23.4 fF, CMP
-22.6 fF and the comparator's latch nodes 58.6 and 59.9 fF.
+Every leaf cell is drawn in Magic by one short script in `layout/`, from the
+kit's device generators and the kit's standard cells (read from the kit's
+GDS), with the drawing primitives shared in `layout/draw.tcl` and no router:
+device rows with Metal2 stubs into Metal3 channel tracks and Metal4 risers
+between them. Each cell is DRC clean and LVS matched in
+`signoff/core.toml`, and its extraction, with the fingers of each device
+merged (`tools/merge_fingers.py`), replaces its schematic in every deck of
+`signoff/suktree.toml`. Besides signoff's checks, `make rules` runs two own
+checks on every GDS: the distance of every active area from a substrate or
+well tie (LU.b) and the spacing of wide metal, both with no violation. The
+planted fault `no_substrate_tie` removes the slice's substrate tie in a copy
+and is caught by the first. The cells are listed below.
+
+| Cell | Outline | Area | Matching and placement |
+|---|---|---|---|
+| slice | 60.00 x 63.66 um | 3,819.3 um2 | OTA and comparator pairs in common centroid with a dummy finger at each end, their wells 2 um or more from both halves; 5 pF MIM over every device row; VDD, VSS, VBP, VBN and VBL across on Metal3, so that slices abut; IN on the upper edge, OUT on the lower edge, the odd slice of a pair mirrored |
+| buffer | 121.14 x 28.61 um | 3,404.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
+| bias | 161.77 x 28.60 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy segment at each end, every MIM over the devices |
+| arbnode | 22.08 x 8.00 um | 176.6 um2 | The NAND pair and its filter drawn as mirror images about the VDD rail, the cross-coupling on two equal Metal4 risers |
+| chctl | 34.08 x 4.39 um | 149.6 um2 | One row of kit cells |
+| addrenc | 19.68 x 4.39 um | 86.4 um2 | One row of kit cells |
+| tgsw | 5.04 x 10.23 um | 51.6 um2 | NMOS and PMOS side by side, the leaf switch's devices, an empty track between A and B |
+| prech | 4.56 x 4.39 um | 20.0 um2 | One MOS and one kit cell |
+
+The cells add up to 41,386 um2 for the eight channels, against the 45,000
+um2 of the analog top, which is not drawn yet. The floorplan note
+(`doc/floorplan.md`) gives the area table, the outline and the extracted
+pair node. Extracted capacitance of the slice's nodes to everything else
+(typical corner of the extraction): HOLD 56.8 fF, IN 23.8 fF, OUT 11.2 fF, FB
+12.3 fF, the OTA output 23.2 fF, CMP 20.5 fF and the comparator's latch nodes
+58.2 and 60.1 fF.
 
 The C_path tally is the capacitance that shares charge with the hold
 capacitor during a read: the granted path from the leaf pair node L0 through
-M0 to BUS, with both drawn slices of the pair on L0. It comes from the `cpath`
-bench of `signoff/slice.toml` (`signoff sim signoff/slice.toml cpath --corner
-C`), an AC probe at 1 MHz with L0 at the precharge level, with the extracted
-slice and schematic switches, precharge and buffer. It stays under the 100 fF
-of the plan at every corner, so C_hold stays at 5 pF.
+M0 to BUS, with both drawn slices of the pair on L0. It comes from the
+`cpath` bench (`signoff sim signoff/core.toml cpath --corner C`), an AC probe
+at 1 MHz with L0 at the precharge level, with every leaf drawn and the
+tree's estimated wires, and from a copy of that deck with the wires of L0
+and M0 from the extracted pair node (`make pairnode`, 2.07 and 5.28 fF).
 
 | Part of C_path | tt | ss | ff |
 |---|---|---|---|
-| OUT of one slice, its extracted leaf-switch terminal | 8.42 fF | 8.45 fF | 8.39 fF |
-| Two slices on L0 | 16.8 fF | 16.9 fF | 16.8 fF |
-| Estimated wires on L0, M0 and BUS (10, 15 and 15 fF) | 40.0 fF | 40.0 fF | 40.0 fF |
-| Switches, precharge and buffer input (the remainder) | 35.5 fF | 38.7 fF | 32.0 fF |
-| C_path | 92.3 fF | 95.6 fF | 88.8 fF |
+| OUT of one slice, its extracted leaf-switch terminal | 12.21 fF | 12.24 fF | 12.19 fF |
+| C_path, estimated wires of 10, 15 and 15 fF on L0, M0 and BUS | 104.5 fF | 108.1 fF | 100.9 fF |
+| C_path, L0 and M0 from the pair node, BUS estimated | 85.7 fF | 87.4 fF | 83.9 fF |
+
+With the pair node's wires C_path stays under the 100 fF of the plan at
+every corner, so C_hold stays at 5 pF. The redrawn slice's OUT, which now
+runs to the lower edge for the path corridor, carries 3.8 fF more than
+before (pending row c-path).
 
 ## 4 Operating points
 
