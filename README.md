@@ -155,13 +155,14 @@ M0 to BUS, with both drawn slices of the pair on L0. It comes from the
 `cpath` bench (`signoff sim signoff/core.toml cpath --corner C`), an AC probe
 at 1 MHz with L0 at the precharge level, with every leaf drawn and the
 tree's estimated wires, and from a copy of that deck with the wires of L0
-and M0 from the extracted pair node (`make pairnode`, 2.07 and 5.28 fF).
+and M0 from the extracted pair node (`make pairnode`, 2.07 and 5.28 fF), both
+at commit 5a88efa.
 
 | Part of C_path | tt | ss | ff |
 |---|---|---|---|
 | OUT of one slice, its extracted leaf-switch terminal | 12.21 fF | 12.24 fF | 12.19 fF |
-| C_path, estimated wires of 10, 15 and 15 fF on L0, M0 and BUS | 104.5 fF | 108.1 fF | 100.9 fF |
-| C_path, L0 and M0 from the pair node, BUS estimated | 85.7 fF | 87.4 fF | 83.9 fF |
+| C_path, estimated wires of 10, 15 and 15 fF on L0, M0 and BUS | 104.2 fF | 107.7 fF | 100.5 fF |
+| C_path, L0 and M0 from the pair node, BUS estimated | 86.5 fF | 88.3 fF | 84.6 fF |
 
 With the pair node's wires C_path stays under the 100 fF of the plan at
 every corner, so C_hold stays at 5 pF. The redrawn slice's OUT, which now

@@ -44,8 +44,8 @@ for a wider corridor or a larger hold capacitor.
 C_path must stay within 100 fF at every corner, and the eight channels
 within 5 fF of one another (architecture, section 9.2). The `cpath` bench
 (`signoff sim signoff/core.toml cpath --corner C`, drawn slices, tgsw, prech
-and buffer, the tree's estimated wires) gives 104.5, 108.1 and 100.9 fF at
-tt, ss and ff. Its estimates of 10 fF on L0 and 15 fF each on M0 and BUS
+and buffer, the tree's estimated wires) gives 104.2, 107.7 and 100.5 fF at
+tt, ss and ff at commit 5a88efa. Its estimates of 10 fF on L0 and 15 fF each on M0 and BUS
 are larger than the drawn pair node gives (section 4).
 
 ## 4 Pair node
@@ -67,9 +67,9 @@ listed below.
 | M beyond the cells, 120 um | 5.28 fF |
 
 With these wires in place of the estimates of 10 and 15 fF on L0 and M0,
-and BUS still at its estimated 15 fF, the cpath deck gives 85.7, 87.4 and
-83.9 fF at tt, ss and ff (a copy of the deck with those two loads changed,
-run at commit 9a07275 of the slice and tgsw), within the 100 fF of the plan.
+and BUS still at its estimated 15 fF, the cpath deck gives 86.5, 88.3 and
+84.6 fF at tt, ss and ff (a copy of the deck with those two loads changed,
+run at commit 5a88efa), within the 100 fF of the plan.
 In a balanced H the M wire runs about 180 um rather than 120 um, which adds
 about 2.6 fF at the isolated line's 0.044 fF/um, and a real corridor with
 neighbours reads higher. The floorplan therefore keeps C_hold at 5 pF and
