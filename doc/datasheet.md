@@ -27,9 +27,10 @@ IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BU
 ```
 
 The analog top (`suktree`) is built from sg13_lv MOS devices, cap_cmim, rppd
-and rhigh resistors and kit standard cells. The channel slice (peak detector,
-comparator, reset switches and leaf switch) is drawn. The read sequencer
-(`readseq`) is synthesisable SystemVerilog.
+and rhigh resistors and kit standard cells. Every leaf cell is drawn and
+extracted (section 9); the levels above them, the tree and the top, are
+hand-written netlists with estimated wires until the top is drawn. The read
+sequencer (`readseq`) is synthesisable SystemVerilog.
 
 The operating conditions are listed below. Every figure of this datasheet is
 given at the three corners of the table unless a row names one.
@@ -382,7 +383,6 @@ open in `signoff/pending`, with their reasons.
 
 | Item | Figure | Reason |
 |---|---|---|
-| slice_peak_error (slice configuration) | 3.05, 2.73 and 3.48 mV at tt, ss and ff, against 15 mV | Open with a `tool:` reason. Its bench reads the drawn slice through a tree path whose other blocks stay schematics, so signoff counts the row as met only on the schematic. The same deck with the extracted slice stands in. |
 | early_event (own row, listed miss) | 1 event lost at every corner | A 0.18 V event 4.0 us after a 0.45 V event on the same channel falls inside the dead time and is lost, as the tail rejection intends. The readout bench's second event at 4.5 us is read. |
 
 The design targets of the plan that are not reached are listed below. No
@@ -392,10 +392,15 @@ row of the specification depends on them.
 |---|---|---|---|
 | Buffer GBW | 30 MHz | 28.5 MHz at ff with 0.1 V in | Settling and phase margin hold |
 | Buffer DC gain | 66 dB | 65 dB at ff, 63 dB at ff with 1.08 V | Its offset and gain error stay under 0.3 mV (model) |
-| Supply currents | OTA 4 uA, comparator 3 uA, buffer 80 uA | about 9 uA, 5.7 to 7.6 uA, about 93 uA at tt | The power row holds |
-| Comparator delay on a pulse's tail | 80 ns | 130 ns at ss on a 60 mV/us ramp | The dead time holds, because the exit level is about 78 mV at ff |
+| Supply currents | OTA 4 uA, comparator 3 uA, buffer 80 uA | about 9 uA, 5.7 to 7.6 uA, 111.1 uA at tt for the drawn buffer | The power row holds |
+| Comparator delay on a pulse's tail | 80 ns | 130 ns at ss on a 60 mV/us ramp | The dead time holds at the three corners, because the exit level at ff lies above 75 mV (table below) |
+| Dead time over comparator mismatch at ff | 4.3 us | 4.14 to 4.38 us over 40 samples, 18 above 4.3 us (`make deadtime`) | The event 4.5 us after a 0.45 V event is still read on the worst sample |
+| Dead time at ff with 1.08 V | 4.3 us | 4.3008 us (`make crossings`) | As above |
+| C_path | 100 fF | 104.2 fF at tt with the tree's estimated wires, 86.5 fF with the drawn pair node's | hold_share holds (section 4); the top's extraction decides |
+| VBL current per channel after a clear | 1 uA | about 1.1 to 1.2 uA | vbl_shift holds |
+| Sequencer flip-flops | about 20 | 24 | Its routed power is counted in section 8 |
 | Baseline VBL | 0.1 V | 110, 118 and 102 mV at tt, ss and ff | See below |
-| Sequencer power | about 20 uW | 48.9 uW at tt | The IP stays within 400 uW |
+| Sequencer power | about 20 uW | 48.9 uW at tt | With the drawn buffer the IP draws more than 400 uW at tt (section 8) |
 | Charge-sharing term at ff, 0.45 V | -3.8 mV | -5.2 mV (model), because the path sits below VMID after PRE falls | The peak error holds with over 11 mV of margin |
 
 VBL stays at 0.1 V or more at every corner so that the exit level after a
