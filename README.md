@@ -24,24 +24,29 @@ IN[k] --+--> peak detector --HOLD--+--> leaf TG --> L --> TG --> M --> TG --> BU
 
 ## 1 Status
 
-Every part of the specification is built. Every block is transistors, and
-the channel slice is drawn: DRC clean, LVS matched and extracted with its
-capacitances. Every whole-circuit bench, the mismatch bench, the loop bench
-and the model's block runs use the extracted slice; the bias, channel
-controller, mutex tree, switches, precharge and buffer are schematics. The
-Python model agrees with the transistors within 0.43 mV at the worst corner against 3 mV. The read
-sequencer passes its own testbench and reset test in Icarus and goes through
-the stock OpenROAD flow with no violation and positive slack at its slow and
-fast corners. All four planted faults are caught. The datasheet is
-`doc/datasheet.md`.
+Every part of the specification is built, and every leaf cell is drawn: the
+channel slice, the bias cell, the buffer, the mutex node, the channel
+controller, the address encoder, the path switch and the precharge switch,
+each DRC clean, LVS matched and extracted with its capacitances. The drawn
+core is signed off on its own (`signoff/core.toml`, `SIGNOFF PASS`). Every
+analog bench of the whole IP runs the extracted leaves; the levels above
+them, the tree and the top, are hand-written netlists whose wires between
+blocks are still estimates, because the analog top is not drawn yet. The
+Python model agrees with the transistors within MODELAGREE at the worst
+corner against 3 mV. The read sequencer passes its own testbench and reset
+test in Icarus and goes through the stock OpenROAD flow with no violation
+and positive slack at its slow and fast corners. All planted faults are
+caught. The datasheet is `doc/datasheet.md`.
 
-CI (`bash .ci/run`) ends with `SIGNOFF OPEN` for both configurations, as
-printed at the end of section 6: every item that failed is on the pending
-list, so the IP is not signed off. What stays open is slice_peak_error, with
-a `tool:` reason, and the listed miss early_event, together with the plan's
-design targets that are not reached (`signoff/pending`, which CI prints). On
-two cores CI took 64 minutes and 124 CPU-minutes, within the budget of
-120 minutes and 150 CPU-minutes (section 8).
+CI (`bash .ci/run`) ends with `SIGNOFF PASS` for the drawn core and
+`SIGNOFF OPEN` for the whole IP, as printed at the end of section 6: every
+item that failed is on the pending list, so the IP is not signed off. What
+stays open is the listed miss early_event, together with the plan's design
+targets that are not reached (`signoff/pending`, which CI prints). With the
+drawn buffer the IP with its sequencer draws more than 400 uW at tt (pending
+row ip-power, section 2). On two cores CI took CIWALL minutes and CICPU
+CPU-minutes, within the budget of 120 minutes and 150 CPU-minutes
+(section 8).
 
 ## 2 Results
 
@@ -133,15 +138,15 @@ and is caught by the first. The cells are listed below.
 | Cell | Outline | Area | Matching and placement |
 |---|---|---|---|
 | slice | 60.00 x 63.66 um | 3,819.3 um2 | OTA and comparator pairs in common centroid with a dummy finger at each end, their wells 2 um or more from both halves; 5 pF MIM over every device row; VDD, VSS, VBP, VBN and VBL across on Metal3, so that slices abut; IN on the upper edge, OUT on the lower edge, the odd slice of a pair mirrored |
-| buffer | 121.14 x 28.61 um | 3,404.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
-| bias | 161.77 x 28.60 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy segment at each end, every MIM over the devices |
+| buffer | 122.24 x 28.11 um | 3,435.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
+| bias | 161.77 x 28.30 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy segment at each end, every MIM over the devices |
 | arbnode | 22.08 x 8.00 um | 176.6 um2 | The NAND pair and its filter drawn as mirror images about the VDD rail, the cross-coupling on two equal Metal4 risers |
 | chctl | 34.08 x 4.39 um | 149.6 um2 | One row of kit cells |
 | addrenc | 19.68 x 4.39 um | 86.4 um2 | One row of kit cells |
-| tgsw | 5.04 x 10.23 um | 51.6 um2 | NMOS and PMOS side by side, the leaf switch's devices, an empty track between A and B |
+| tgsw | 5.04 x 10.65 um | 53.7 um2 | NMOS and PMOS side by side, the leaf switch's devices, an empty track between A and B |
 | prech | 4.56 x 4.39 um | 20.0 um2 | One MOS and one kit cell |
 
-The cells add up to 41,386 um2 for the eight channels, against the 45,000
+The cells add up to 41,430 um2 for the eight channels, against the 45,000
 um2 of the analog top, which is not drawn yet. The floorplan note
 (`doc/floorplan.md`) gives the area table, the outline and the extracted
 pair node. Extracted capacitance of the slice's nodes to everything else

@@ -353,12 +353,12 @@ are listed below with their matching.
 | Cell | Outline | Area | Matching |
 |---|---|---|---|
 | slice | 60.00 x 63.66 um | 3,819.3 um2 | OTA and comparator pairs in common centroid, a dummy finger at each end, their wells 2 um or more from both halves; 5 pF MIM over the devices; IN on the upper edge, OUT on the lower edge |
-| buffer | 121.14 x 28.61 um | 3,404.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
-| bias | 161.77 x 28.60 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy at each end, decoupling MIMs over the devices |
+| buffer | 122.24 x 28.11 um | 3,435.6 um2 | Input pair in common centroid with dummies in its own n-well on TAIL, mirror load interleaved, Miller MIM over the second stage |
+| bias | 161.77 x 28.30 um | 4,578.1 um2 | Mirror units interleaved, ladder segments side by side with a dummy at each end, decoupling MIMs over the devices |
 | arbnode | 22.08 x 8.00 um | 176.6 um2 | NAND pair and filter drawn as mirror images about the VDD rail |
 | chctl | 34.08 x 4.39 um | 149.6 um2 | One row of kit cells |
 | addrenc | 19.68 x 4.39 um | 86.4 um2 | One row of kit cells |
-| tgsw | 5.04 x 10.23 um | 51.6 um2 | NMOS and PMOS side by side, the leaf switch's devices |
+| tgsw | 5.04 x 10.65 um | 53.7 um2 | NMOS and PMOS side by side, the leaf switch's devices |
 | prech | 4.56 x 4.39 um | 20.0 um2 | One MOS and one kit cell |
 
 ![The slice, buffer and bias cell](cells-analog.png)
@@ -369,7 +369,7 @@ The slice's layout in detail is shown below.
 
 ![Layout of the slice](slice-layout.png)
 
-The cells add up to 41,386 um2 for eight channels, against the analog top's
+The cells add up to 41,430 um2 for eight channels, against the analog top's
 45,000 um2. The floorplan note (`doc/floorplan.md`) gives the area table and
 the extracted pair node that fixes the path's capacitance. The analog top
 itself is not drawn yet, so no outline or pin map of the whole block is

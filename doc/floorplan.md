@@ -16,24 +16,25 @@ the strip may be at most 30.1 um tall over the row's 480 um.
 
 The table below gives each drawn cell's outline from its GDS as built by its
 script in `layout/`, and its share of the top. The areas are signoff's
-`CELL.area_um2` figures of `signoff run signoff/core.toml`.
+`CELL.area_um2` figures of `signoff run signoff/core.toml` in the `.ci/run`
+of commit 71b8b5f.
 
 | Cell | Outline | Area | Count | Total |
 |---|---|---|---|---|
 | slice | 60.00 x 63.66 um | 3,819.3 um2 | 8 | 30,554 um2 |
 | bias | 161.77 x 28.30 um | 4,578.1 um2 | 1 | 4,578 um2 |
-| buffer | 121.14 x 28.11 um | 3,404.6 um2 | 1 | 3,405 um2 |
+| buffer | 122.24 x 28.11 um | 3,435.6 um2 | 1 | 3,436 um2 |
 | arbnode | 22.08 x 8.00 um | 176.6 um2 | 7 | 1,236 um2 |
 | chctl | 34.08 x 4.39 um | 149.6 um2 | 8 | 1,197 um2 |
-| tgsw | 5.04 x 10.23 um | 51.6 um2 | 6 | 310 um2 |
+| tgsw | 5.04 x 10.65 um | 53.7 um2 | 6 | 322 um2 |
 | addrenc | 19.68 x 4.39 um | 86.4 um2 | 1 | 86 um2 |
 | prech | 4.56 x 4.39 um | 20.0 um2 | 1 | 20 um2 |
-| Cells | | | | 41,386 um2 |
-| Left for the corridor, straps and tracks | | | | 3,614 um2 |
+| Cells | | | | 41,430 um2 |
+| Left for the corridor, straps and tracks | | | | 3,570 um2 |
 
-The buffer and the bias cell were shaped to one height, 28.6 um, with every
-MIM over their devices, so the two form one band of 283 by 28.6 um at the
-centre of the strip. That leaves 197 um of the strip's width for the tree's
+The buffer and the bias cell were shaped to one height, 28.3 um at most, with
+every MIM over their devices, so the two form one band of 284 by 28.3 um at the
+centre of the strip. That leaves 196 um of the strip's width for the tree's
 middle and root nodes, prech and addrenc, while the leaf nodes, their tree
 switches and the channel controllers lie under the slices on either side of
 the band. About 8 % of the top is left for wiring, so the strip has no room
