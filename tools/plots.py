@@ -78,7 +78,7 @@ def peak_error(spec, out, run):
         axes.axhline(limit, color="k", lw=0.8, ls="--")
     axes.set_xlabel("peak at IN (V)")
     axes.set_ylabel("VOUT at SAMPLE fall less peak (mV)")
-    axes.set_title("Peak error: readout bench (extracted slice) and model")
+    axes.set_title("Peak error: readout bench (extracted cells) and model")
     axes.set_ylim(-17, 17)
     axes.grid(alpha=0.3)
     axes.legend(ncol=2, fontsize="small")

@@ -29,10 +29,12 @@ channel slice, the bias cell, the buffer, the mutex node, the channel
 controller, the address encoder, the path switch and the precharge switch,
 each DRC clean, LVS matched and extracted with its capacitances. The drawn
 core is signed off on its own (`signoff/core.toml`, `SIGNOFF PASS`). Every
-analog bench of the whole IP runs the extracted leaves; the levels above
-them, the tree and the top, are hand-written netlists whose wires between
-blocks are still estimates, because the analog top is not drawn yet. The
-Python model agrees with the transistors within MODELAGREE at the worst
+analog bench of the whole IP runs the extracted leaves, except the
+comparator benches, which hold the comparator alone as its schematic. The
+levels above the leaves, the tree and the top, are hand-written netlists
+whose wires between blocks are still estimates, because the analog top is
+not drawn yet. The
+Python model agrees with the transistors within 0.43 mV at the worst
 corner against 3 mV. The read sequencer passes its own testbench and reset
 test in Icarus and goes through the stock OpenROAD flow with no violation
 and positive slack at its slow and fast corners. All planted faults are
@@ -44,77 +46,101 @@ item that failed is on the pending list, so the IP is not signed off. What
 stays open is the listed miss early_event, together with the plan's design
 targets that are not reached (`signoff/pending`, which CI prints). With the
 drawn buffer the IP with its sequencer draws more than 400 uW at tt (pending
-row ip-power, section 2). On two cores CI took CIWALL minutes and CICPU
+row ip-power, section 2). On two cores CI took 70 minutes and 132
 CPU-minutes, within the budget of 120 minutes and 150 CPU-minutes
 (section 8).
 
 ## 2 Results
 
-The table below holds every row of the signoff configurations at each
-corner, from the `.ci/run` of commit 8aeaac4 on a clean clone (section 8).
-"Extracted" marks the rows whose bench runs the drawn slice as extracted by
-`make extract` (with the other blocks as schematics), "schematic" those whose
-bench holds no slice, "model" the figures of the Python model, "routed" those
-of the sequencer's routed netlist, and "logic" the sequencer's Icarus benches.
-Where a row has several cases, the worst is given. The rows marked own are the
-project's, beside the specification's.
+The tables below hold every row of the two signoff configurations at each
+corner, from the `.ci/run` of commit 70c7d4c on a clean clone (section 8).
+"Extracted" marks the rows whose bench runs every cell of the IP that it
+holds as extracted by `make extract`, with the fingers of each device merged.
+Signoff prints those rows as met on the schematic, because the kit gates that
+drive a bench's controls (and the hold cell in the model's block runs) have no
+extracted layout of their own. The tree's estimated wires between the cells
+stay in every bench until the top is drawn. "Schematic" marks the comparator
+benches, which hold the comparator alone as its schematic, "model" the
+figures of the Python model, "routed" those of the sequencer's routed netlist,
+and "logic" the sequencer's Icarus benches. Where a row has several cases, the
+worst is given. The rows marked own are the project's, beside the
+specification's.
+
+The whole IP (`signoff/suktree.toml`) gives the figures below.
 
 | Row | Limit | Netlist | tt | ss | ff |
 |---|---|---|---|---|---|
 | readout_tt (faults) | 0 | extracted | 0 | | |
 | readout (faults) | 0 | extracted | 0 | 0 | 0 |
 | all_flags (errors) | 0 | extracted | 0 | 0 | 0 |
-| latency | 6 ns, at ss | schematic | | 2.109 ns | |
-| peak_error | 15 mV | extracted | 3.020 mV | 2.984 mV | 3.349 mV |
-| slice_peak_error (slice configuration) | 15 mV | extracted, open with `tool:` | 3.046 mV | 2.729 mV | 3.473 mV |
-| mismatch, 40 samples | 25 mV, at ss | extracted | | 7.45 mV (sample 25) | |
-| settling (steps into 2 pF) | 60 ns | schematic | 45.1 ns | 46.2 ns | 45.4 ns |
-| buffer_pm | 60 deg | schematic | 72.5 deg | 71.0 deg | 69.0 deg |
-| pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.5 deg | 55.6 deg | 61.5 deg |
-| power | 400 uW, at tt | extracted | 344.7 uW | | |
-| droop (stretch) | 1 mV, at ff | extracted | | | 0.860 mV |
-| model_agree | 3 mV | model against extracted | 0.314 mV | 0.310 mV | 0.427 mV |
+| latency | 6 ns, at ss | extracted | | 2.274 ns | |
+| peak_error | 15 mV | extracted | 3.227 mV | 3.221 mV | 3.708 mV |
+| mismatch, 40 samples | 25 mV, at ss | extracted | | 8.92 mV (sample 34) | |
+| settling (steps into 2 pF) | 60 ns | extracted | 38.5 ns | 40.2 ns | 39.6 ns |
+| buffer_pm | 60 deg | extracted | 71.2 deg | 71.6 deg | 65.7 deg |
+| pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.7 deg | 55.8 deg | 61.7 deg |
+| power, analog part | 400 uW, at tt | extracted | 365.6 uW | | |
+| droop (stretch) | 1 mV, at ff | extracted | | | 0.961 mV |
+| model_agree | 3 mV | model against extracted | 0.317 mV | 0.316 mV | 0.427 mV |
 | seq_bench (failures) | 0 | logic | 0 | | |
 | seq_reset (unknown outputs) | 0 | logic | 0 | | |
 | seq_route (violations) | 0 | routed | 0 | | |
 | seq_slack_slow | 0 ns or more | routed, slow 1.08 V 125 C | 0.378 ns | | |
 | seq_slack_fast | 0 ns or more | routed, fast 1.32 V -40 C | 0.128 ns | | |
-| hold_share (own) | 2.17 % | model | 1.527 % | 1.449 % | 1.618 % |
-| chctl_states (own) | 0 | schematic | 0 | 0 | 0 |
-| queued_error (own) | 15 mV | extracted | 3.616 mV | 2.903 mV | 4.066 mV |
+| hold_share (own) | 2.17 % | model, extracted path | 1.971 % | 1.856 % | 2.106 % |
+| queued_error (own) | 15 mV | extracted | 3.871 mV | 3.111 mV | 4.217 mV |
 | late_reads (own) | 0 | extracted | 0 | 0 | 0 |
-| late_error (own) | 15 mV | extracted | 2.787 mV | 3.008 mV | 3.424 mV |
-| mutex (own, 28 skews) | 0 | schematic | 0 | 0 | 0 |
-| address (own, lone flags settling on a wrong code) | 0 | schematic | 0 | 0 | 0 |
+| late_error (own) | 15 mV | extracted | 3.019 mV | 3.248 mV | 3.783 mV |
+| mutex (own, 28 skews) | 0 | extracted | 0 | 0 | 0 |
+| address (own, lone flags settling on a wrong code) | 0 | extracted | 0 | 0 | 0 |
 | cmpr_trips (own) | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV |
-| cmpr_trips_mismatch (own, 40 samples) | 10 to 35 mV, at ss | schematic | | 11.9 to 31.6 mV | |
+| cmpr_trips_mismatch (own, 40 samples) | 10 to 35 mV, at ss | schematic | | 12.9 to 30.9 mV | |
 | cmpr_hysteresis (own) | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV |
 | cmpr_delay (own, 10 mV overdrive) | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns |
-| baseline_error (own) | 15 mV | extracted | 2.866 mV | 2.871 mV | 3.900 mV |
+| baseline_error (own) | 15 mV | extracted | 3.025 mV | 3.052 mV | 4.091 mV |
 | baseline_missed (own) | 0 | extracted | 0 | 0 | 0 |
-| dead_time (own) | 4.3 us | extracted | 4.207 us | 4.182 us | 4.280 us |
-| vbl_shift (own) | 5 mV | extracted | 2.22 mV | 1.71 mV | 2.82 mV |
+| dead_time (own) | 4.3 us | extracted | 4.206 us | 4.181 us | 4.280 us |
+| vbl_shift (own) | 5 mV | extracted | 2.19 mV | 1.69 mV | 2.75 mV |
+| after_clear_read (own, 80 mV pulse 0.5 us after a clear, flagged) | 0 | extracted | 0 | 0 | 0 |
 | early_event (own, listed miss) | 0 | extracted | 1, pending | 1, pending | 1, pending |
 | ota_margin (own) | 0.46 V | extracted | 0.629 V | 0.523 V | 0.576 V |
-| cmpr_margin (own) | 0.46 V | extracted | 0.642 V | 0.489 V | 0.833 V |
-| buffer_margin (own) | 0.46 V | extracted | 0.730 V | 0.548 V | 0.937 V |
-| idle_error (own) | 15 mV, at ff | extracted | | | 4.215 mV |
+| cmpr_margin (own) | 0.46 V | extracted | 0.672 V | 0.507 V | 0.868 V |
+| buffer_margin (own) | 0.46 V | extracted | 0.725 V | 0.544 V | 0.932 V |
+| mismatch_flag_lead (own, FLAG before the read, 40 samples) | 0 ns or more, at ss | extracted | | 271.2 ns (sample 19) | |
+| idle_error (own) | 15 mV, at ff | extracted | | | 4.216 mV |
+| idle_false_starts (own, 200 us idle) | 0, at ff | extracted | | | 0 |
+| idle_hold_drift (own, 200 us idle) | 5 mV, at ff | extracted | | | 0.031 mV |
+
+The drawn core (`signoff/core.toml`) gives the figures below, each from a
+short bench of one drawn cell, or of the slice on the loaded path for
+slice_peak_error, with every cell of the bench extracted.
+
+| Row | Limit | Netlist | tt | ss | ff |
+|---|---|---|---|---|---|
+| slice_peak_error | 15 mV | extracted | 3.308 mV | 2.989 mV | 3.590 mV |
+| tgsw_ron (own, A at 0.15 and 0.45 V) | 10 kOhm | extracted | 3.65 kOhm | 6.71 kOhm | 3.12 kOhm |
+| slice_flag_lead (own, FLAG before the read) | 0 ns or more | extracted | 396.7 ns | 360.1 ns | 455.1 ns |
+| prech_residual (own, BUS less VMID after 80 ns) | 4.6 mV | extracted | 0.001 mV | 0.003 mV | 0.001 mV |
+| addrenc_codes (own, wrong bits) | 0 | extracted | 0 | 0 | 0 |
+| arbnode_pair (own, contested pair, faults) | 0 | extracted | 0 | 0 | 0 |
+| chctl_states (own, wrong outputs) | 0 | extracted | 0 | 0 | 0 |
+| buffer_offset (own) | -1.5 to 1.5 mV | extracted | 0.182 mV | 0.212 mV | 0.311 mV |
+| buffer_slew (own) | 15 V/us or more | extracted | 17.57 V/us | 16.44 V/us | 17.23 V/us |
+| bias_vbl (own, 10 us after a ramp from zero) | 100 to 150 mV | extracted | 109.9 mV | 116.3 mV | 102.7 mV |
+| bias_vmid (own, the same) | 273 to 328 mV | extracted | 305.4 mV | 323.0 mV | 285.4 mV |
 
 The lone-request latency and the mismatch are held at ss only, power at tt
 only and droop at ff only, as the specification gives them. early_event is a
 listed miss: a 0.18 V event 4.0 us after a 0.45 V event on the same channel
 falls in that channel's dead time (4.18 to 4.28 us) and is lost, as the tail
 rejection intends; the readout bench's second event at 4.5 us is read at every
-corner. slice_peak_error is open with a `tool:` reason: signoff counts it as
-met only on the schematic, since its deck holds schematic blocks beside the
-drawn slice, and its `slice_peak_error/schematic` item, which runs the
-extracted slice, stands in. The sequencer's rows run once, at no corner of
-their own: its flow times the routed netlist at the kit's slow and fast
-libraries itself. The power row holds the analog part only, because the
-sequencer runs in d_cosim; the routed sequencer adds 48.9 uW at tt with one read
-per microsecond (`seqflow`), so the IP draws 393.6 uW against 400 uW. The four
-crossings of the corners (`make crossings`, outside CI) are tabled in
-`doc/crossings.md`.
+corner. The sequencer's rows run once, at no corner of their own: its flow
+times the routed netlist at the kit's slow and fast libraries itself. The
+power row holds the analog part only, because the sequencer runs in d_cosim.
+The routed sequencer adds 48.9 uW at tt with one read per microsecond
+(`seqflow`), so the IP draws 414.5 uW against 400 uW, since the drawn buffer
+draws 111.1 uA (pending row ip-power). The four crossings of the corners
+(`make crossings`, outside CI) are tabled in `doc/crossings.md`.
 
 ## 3 The drawn cells
 
@@ -180,24 +206,25 @@ The amplifiers are biased from the bias cell with 10 uA of IREF. The
 input-range margin is VDD less the tail's saturation voltage less the input
 pair's source-gate voltage at the highest input (0.45 V, 0.46 V for the
 buffer), and must be at least 0.46 V at ss (rows ota_margin, cmpr_margin and
-buffer_margin of the `sliceop` bench, in the table above). The bias figures
+buffer_margin of the `sliceop` bench, in the tables above). The bias figures
 come from the `biasop` bench (`signoff sim signoff/suktree.toml biasop
---corner tt`, and `ss`), schematic, which backs no row; the comparator's
-currents from an operating point of the `cmpr` cell alone at tt.
+--corner C` at commit 71b8b5f, drawn bias cell and buffer extracted), which
+backs no row; the comparator's currents from an operating point of the `cmpr`
+cell alone at tt.
 
-| Figure | tt | ss |
-|---|---|---|
-| VBP, VBN | 0.800 V, 0.270 V | 0.620 V, 0.334 V |
-| VBL, VMID | 110.1 mV, 305.9 mV | 117.9 mV, 327.4 mV |
-| Bias cell, with IREF and the ladder | 61.8 uA | 60.8 uA |
-| Buffer, whole | 93.8 uA | 90.8 uA |
-| Comparator, CMP low and high | 5.7 uA, 7.6 uA | |
-| Peak detector OTA, at balance | about 9 uA | |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| VBP, VBN | 0.800 V, 0.270 V | 0.620 V, 0.334 V | 1.005 V, 0.187 V |
+| VBL, VMID | 110.1 mV, 305.9 mV | 117.9 mV, 327.4 mV | 102.2 mV, 284.0 mV |
+| Bias cell, with IREF and the ladder | 61.8 uA | 60.8 uA | 62.7 uA |
+| Buffer, whole | 111.1 uA | 112.1 uA | 110.0 uA |
+| Comparator, CMP low and high | 5.7 uA, 7.6 uA | | |
+| Peak detector OTA, at balance | about 9 uA | | |
 
 The OTA, the comparator and the buffer draw more than the plan's 4, 3 and
 80 uA (the pending row supply-current gives the reasons); the power row holds
-with 344.7 uW at tt. VBL stays at 0.1 V or more at every corner (102 mV at
-ff), so that a channel leaves WAIT in time after a 0.45 V event, which puts
+with 365.6 uW at tt for the analog part. VBL stays at 0.1 V or more at every
+corner, so that a channel leaves WAIT in time after a 0.45 V event, which puts
 the baseline above the plan's 0.1 V at tt and ss (pending row vbl-level).
 
 ## 5 The model and the sequencer
@@ -248,8 +275,8 @@ tests, the own layout checks, then `signoff run signoff/core.toml` and
 runs in the CI run of section 8 were:
 
 ```
-SIGNOFF OPEN slice (not signed off): 4 passed; open: spec; not applicable: lock, lef, rebuilt, goals
-SIGNOFF OPEN suktree (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
+SIGNOFF OPEN suktree (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
 ```
 
 ## 7 Files
@@ -271,37 +298,49 @@ SIGNOFF OPEN suktree (not signed off): 1 passed; open: spec; not applicable: loc
 ## 8 Run times
 
 The figures below are ngspice's elapsed time of each run in the `.ci/run` of
-commit 8aeaac4 on a clean clone with an empty HOME, pinned to two cores
-(`taskset -c 6,7`), where signoff ran two simulations at a time on an
-otherwise idle machine, so they are close to CPU time. The model bench prints
-its own ngspice CPU time. The rows marked (time) are user and system time of
-`signoff sim signoff/suktree.toml BENCH --corner C` under `/usr/bin/time`
-from earlier runs beside other simulations, since those benches print no
-time of their own.
+commit 70c7d4c on a clean clone with an empty HOME, pinned to two cores
+(`taskset -c 6,7`), where signoff ran two simulations at a time while other
+simulations ran on other cores of the machine, so they are close to CPU time.
+The model bench prints its own ngspice CPU time. The rows marked (files) are
+the time from a run's deck to its last log in that run, for benches that
+print no time of their own, and slicepk, whose deck prints the time of its
+last transient only.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| readout (11.6 us, whole circuit) | 661 s | 666 s | 600 s |
-| allflags (10.3 us, whole circuit) | 582 s | 561 s | 560 s |
-| slicemc, 40 samples | | 1,877 s | |
-| model (ngspice CPU, its slicemc run about 48 s of it) | 68 s | 71 s | 74 s |
-| latency | 46 s | 38 s | 34 s |
-| address fault (latency, patched) | 49 s | 57 s | 35 s |
-| mutex, 28 runs each (time) | 114 s | 108 s | 106 s |
-| baseline | 67 s | 81 s | 62 s |
-| cmprmc, 40 samples | | 224 s | |
-| idle | | | 26 s |
-| bufstep (time) | 19 s | 20 s | 23 s |
-| cmpr, sliceop, droop, bufac, pdac, chctl, holdshare (time) | under 12 s each | | |
-| slicepk (slice configuration, analysis time) | 39 s | 53 s | 52 s |
-| seqflow (time, once) | 105 s | | |
+| readout (11.6 us, whole circuit) | 770 s | 804 s | 738 s |
+| allflags (10.3 us, whole circuit) | 733 s | 694 s | 664 s |
+| slicemc, 40 samples | | 1,532 s | |
+| slicepk (drawn core, three peaks, files) | 286 s | 302 s | 296 s |
+| cmprmc, 40 samples | | 145 s | |
+| mutex, 28 runs each (files) | 68 s | 70 s | 65 s |
+| model (ngspice CPU, its slicemc run about 35 s of it) | 55 s | 55 s | 51 s |
+| baseline | 53 s | 52 s | 48 s |
+| latency | 35 s | 39 s | 37 s |
+| idle | | | 21 s |
+| bufstep (files) | 11 s | 12 s | 11 s |
+| cmpr, sliceop, droop, bufac, pdac, holdshare and the other benches of the drawn core | under 8 s each | | |
+| seqflow (user and system time, once, in a `signoff sim` beside other runs) | 80 s | | |
 | seqtb, seqreset (time, once) | under 2 s each | | |
 
-That CI run ended with exit 0 and `SIGNOFF OPEN` for both configurations in
-3,847 s of wall time and 7,411 CPU-s (123.5 min), within the 120 minutes and
-the 150 CPU-minutes of the budget. Every whole-circuit run stays under
-15 CPU-minutes. The whole-circuit decks there took 9.7 to 10.8 ms of CPU an
-iteration. The run of commit e31b066, pinned to cores 0 and 1 of the same
-machine, took 12.3 to 14.0 ms an iteration and 8,633 CPU-s in all, so the
-same run can take about 15% more on a busier or slower pair of cores. The
-note on simulation cost gives the measures taken and tried.
+That CI run ended with exit 0, `SIGNOFF PASS` for the drawn core and
+`SIGNOFF OPEN` for the whole IP in 4,203 s of wall time and 7,948 CPU-s
+(132 min), within the 120 minutes and the 150 CPU-minutes of the budget.
+Every whole-circuit run stays under 15 CPU-minutes. The whole-circuit decks
+took 10.2 to 11.5 ms of CPU an iteration there. The run of commit 71b8b5f on
+the same two cores, with less running beside it and a model bench that
+stopped early (below), took 9.8 to 10.2 ms an iteration and 7,412 CPU-s, so
+the load on the other cores made the same decks up to 16 % slower.
+
+Against the 7,411 CPU-s of the run with only the slice drawn (commit
+8aeaac4), CI grew by 7 %. Gear integration, chosen on the stress decks,
+takes about 12 % more iterations in the whole-circuit decks (note on
+simulation cost), and slicepk, which now holds drawn cells only with a 1 ns
+maximum step, takes about 290 s a corner. The mismatch, comparator mismatch
+and baseline benches took less than in that run (1,532 against 1,877 s, 145
+against 224 s, 48 to 53 against 62 to 81 s), which was not traced further.
+
+The model bench's block runs once failed in CI when chctl became an
+extracted cell: its read deck uses the kit's inverter, which the chctl
+schematic had brought along, so the kit inverter is now listed among the
+bench's cells.

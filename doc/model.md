@@ -35,9 +35,10 @@ below 1 uV at every corner.
 ## 2 Block runs
 
 Each block run is a short ngspice deck in `benches/model/`, written into the
-bench's run folder with the corner's header and netlist. The slice in every
-deck that holds one is the drawn slice as extracted, and the other blocks are
-schematics. The decks and what each gives are listed below.
+bench's run folder with the corner's header and netlist. Every drawn cell in
+a deck is its extracted netlist. The hold cell of the cap deck, which is part
+of the slice and not drawn alone, and the kit gates that drive the controls
+are netlists. The decks and what each gives are listed below.
 
 | Deck | Circuit | Gives |
 |---|---|---|
@@ -50,8 +51,8 @@ schematics. The decks and what each gives are listed below.
 | exit | bias, one slice in WAIT on the tail of a 0.45 V pulse | dead time |
 | release | bias, one slice at rest cleared by a read's 40 ns clear | time from the clear's fall to the rise of CMP |
 
-The same command then runs `benches/slicemc.sp` once, nominal, with the
-extracted slice: three slices, chctl, tgsw, prech, the buffer and the ADC's
+The same command then runs `benches/slicemc.sp` once, nominal, with every
+cell extracted: three slices, chctl, tgsw, prech, the buffer and the ADC's
 2 pF on the loaded path. agree_mv is the largest difference between the
 model's peak error and that run's error at each of its three peaks, at the
 read times of that run.
@@ -59,44 +60,46 @@ read times of that run.
 ## 3 Parameters
 
 The parameters of the model at each corner are listed below, from the model
-bench at commit 59cd326 (`signoff sim signoff/suktree.toml model --corner C`,
-and a signoff run of the model and holdshare rows on the same code).
+bench of the `.ci/run` of commit 70c7d4c, every drawn cell extracted.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
-| Channel gain g | 0.998868 | 0.999062 | 0.997439 |
-| Channel offset V_0 | +0.539 mV | +0.337 mV | +1.818 mV |
+| Channel gain g | 0.998850 | 0.999056 | 0.997412 |
+| Channel offset V_0 | +0.442 mV | +0.255 mV | +1.704 mV |
 | Droop at 0.15 V, at 0.45 V | +2.2, +0.9 uV/us | +0.7, +0.5 uV/us | +21.9, -35.1 uV/us |
 | C_hold (hold cell) | 5.004 pF | 5.503 pF | 4.506 pF |
-| C_path (drawn slices on L0) | 92.29 fF | 95.61 fF | 88.76 fF |
-| Precharge level, V_p at CONNECT | 0.306 V, 0.241 V | 0.328 V, 0.287 V | 0.284 V, 0.181 V |
-| Switch charge q_0, q_1 | +3.72 fC, +0.34 fC/V | +2.34 fC, +0.71 fC/V | +5.22 fC, -1.00 fC/V |
-| Buffer e_0, e_1 | +0.173 mV, -0.124 mV/V | +0.199 mV, -0.125 mV/V | +0.270 mV, -0.200 mV/V |
-| Buffer crossover, phase margin | 43.6 MHz, 72.3 deg | 52.0 MHz, 70.7 deg | 34.0 MHz, 68.8 deg |
-| Buffer slew up, down | 26.5, 16.8 V/us | 27.4, 16.7 V/us | 23.8, 16.6 V/us |
+| C_path (drawn slices on L0) | 100.59 fF | 104.09 fF | 96.94 fF |
+| Precharge level, V_p at CONNECT | 0.306 V, 0.249 V | 0.328 V, 0.293 V | 0.284 V, 0.197 V |
+| Switch charge q_0, q_1 | +3.53 fC, +1.25 fC/V | +2.11 fC, +1.59 fC/V | +5.12 fC, +0.21 fC/V |
+| Buffer e_0, e_1 | +0.201 mV, -0.137 mV/V | +0.231 mV, -0.136 mV/V | +0.344 mV, -0.231 mV/V |
+| Buffer crossover, phase margin | 46.5 MHz, 71.0 deg | 55.7 MHz, 71.3 deg | 35.8 MHz, 65.6 deg |
+| Buffer slew up, down | 29.1, 19.8 V/us | 30.4, 20.7 V/us | 25.4, 18.3 V/us |
 
-C_path equals the tally of the `cpath` bench. The equations reproduce VOUT of
-the read deck's own two reads within 0.02 mV at every corner.
+C_path comes from the cap deck's AC probe with the path at its precharge
+level. The `cpath` bench of the drawn core, an AC probe of the same path at
+L0, gives 104.2, 107.7 and 100.5 fF at tt, ss and ff. The equations
+reproduce VOUT of the read deck's own two reads within 0.02 mV at every
+corner.
 
 ## 4 Agreement with the transistors
 
-The model's peak error and that of the nominal slicemc run (extracted slice)
+The model's peak error and that of the nominal slicemc run (every cell extracted)
 are compared below, in mV. The specification's row `model_agree` holds the
 largest difference to 3 mV at every corner.
 
 | Corner | Peak | Transistors | Model | Difference |
 |---|---|---|---|---|
-| tt | 0.15 V | +2.663 | +2.907 | 0.244 |
-| tt | 0.30 V | -0.298 | +0.016 | 0.314 |
-| tt | 0.45 V | -2.891 | -2.876 | 0.015 |
-| ss | 0.15 V | +2.930 | +3.156 | 0.226 |
-| ss | 0.30 V | +0.147 | +0.457 | 0.310 |
-| ss | 0.45 V | -2.296 | -2.243 | 0.053 |
-| ff | 0.15 V | +3.093 | +3.367 | 0.274 |
-| ff | 0.30 V | -0.410 | +0.017 | 0.427 |
-| ff | 0.45 V | -3.278 | -3.329 | 0.051 |
+| tt | 0.15 V | +2.884 | +3.128 | 0.244 |
+| tt | 0.30 V | -0.297 | +0.019 | 0.317 |
+| tt | 0.45 V | -2.990 | -3.090 | 0.100 |
+| ss | 0.15 V | +3.165 | +3.398 | 0.233 |
+| ss | 0.30 V | +0.180 | +0.496 | 0.316 |
+| ss | 0.45 V | -2.378 | -2.405 | 0.027 |
+| ff | 0.15 V | +3.454 | +3.723 | 0.269 |
+| ff | 0.30 V | -0.285 | +0.142 | 0.427 |
+| ff | 0.45 V | -3.253 | -3.434 | 0.181 |
 
-agree_mv is 0.314, 0.310 and 0.427 mV at tt, ss and ff. The terms at the two
+agree_mv is 0.317, 0.316 and 0.427 mV at tt, ss and ff. The terms at the two
 ends of the range are given below in mV. Charge sharing with the path, which
 sits below VMID after PRE falls, is the largest term, and the leaf switch's
 charge and the capture offset work against it. The settling residue is below
@@ -104,12 +107,12 @@ charge and the capture offset work against it. The settling residue is below
 
 | Corner, peak | Capture | Droop | Sharing | Switch | Buffer |
 |---|---|---|---|---|---|
-| tt, 0.15 V | +0.369 | +0.001 | +1.644 | +0.739 | +0.154 |
-| tt, 0.45 V | +0.030 | +0.000 | -3.783 | +0.759 | +0.118 |
-| ss, 0.15 V | +0.196 | +0.000 | +2.343 | +0.436 | +0.180 |
-| ss, 0.45 V | -0.085 | +0.000 | -2.775 | +0.474 | +0.144 |
-| ff, 0.15 V | +1.434 | +0.012 | +0.579 | +1.104 | +0.239 |
-| ff, 0.45 V | +0.666 | -0.013 | -5.202 | +1.039 | +0.181 |
+| tt, 0.15 V | +0.269 | +0.001 | +1.949 | +0.729 | +0.180 |
+| tt, 0.45 V | -0.076 | +0.000 | -3.956 | +0.802 | +0.140 |
+| ss, 0.15 V | +0.113 | +0.000 | +2.656 | +0.418 | +0.211 |
+| ss, 0.45 V | -0.170 | +0.000 | -2.908 | +0.503 | +0.171 |
+| ff, 0.15 V | +1.315 | +0.012 | +0.968 | +1.119 | +0.309 |
+| ff, 0.45 V | +0.539 | -0.013 | -5.334 | +1.133 | +0.241 |
 
 ## 5 Noise at the falling edge of SAMPLE
 
@@ -126,8 +129,8 @@ listed below, beside kT/C of the hold cell's capacitance.
 |---|---|---|---|
 | kT/C of C_hold (ktc_uv) | 28.8 uV | 26.2 uV | 33.1 uV |
 | Hold while tracking | 123.7 uV | 130.7 uV | 136.9 uV |
-| Buffer and path at VOUT | 325.4 uV | 328.2 uV | 331.8 uV |
-| Read noise, rms (noise_uv) | 348.1 uV | 353.3 uV | 358.9 uV |
+| Buffer and path at VOUT | 336.5 uV | 344.0 uV | 338.2 uV |
+| Read noise, rms (noise_uv) | 358.6 uV | 368.0 uV | 364.8 uV |
 
 The kit's rppd is an OSDI model, and the bench checks that `.noise` gives it
 its thermal noise: two rppd in series show 1.000 of 4kTR at their middle at
@@ -137,8 +140,8 @@ every corner. The bench fails when that ratio leaves 1/1.2 to 1.2.
 
 The dead time runs from the start of a 0.45 V pulse to the rise of CMP on its
 tail with HOLD at VBL, where chctl clears WAIT. It is 4.164, 4.073 and
-4.259 us at tt, ss and ff (exit deck). The baseline bench, which clears two
-channels just before, gives 4.207, 4.182 and 4.280 us.
+4.258 us at tt, ss and ff (exit deck). The baseline bench, which clears two
+channels just before, gives 4.206, 4.181 and 4.280 us.
 
 The event-level simulation draws Poisson arrivals on all eight channels, 20,000
 a channel with a fixed seed. Every event is taken as 0.45 V, so the loss is the
@@ -146,9 +149,8 @@ worst case. An accepted event flags 1.46 us (tt) after its start and queues
 for the one reader, which starts each read on the next clock edge and takes
 12 cycles of 20 ns. A channel stays dead until the later of its dead time
 and the end of its read plus the release time, which HOLD takes to come back
-from the clear far enough for the comparator to end WAIT (223.9 ns at tt in
-the release deck, `signoff sim signoff/suktree.toml model --corner tt` at
-the commit that added it). An event that arrives while its channel is dead is lost,
+from the clear far enough for the comparator to end WAIT (223.9, 283.5 and
+154.4 ns at tt, ss and ff in the release deck). An event that arrives while its channel is dead is lost,
 and its own tail keeps the channel dead, so the dead time is paralyzable and
 the loss follows 1 - exp(-n t_dead). A lost event that arrives before the
 accepted one's FLAG also adds to that peak, and such reads are counted as
@@ -159,10 +161,10 @@ curve at its corner as `loss.csv` in its run folder.
 |---|---|---|---|---|
 | 1 kcps | 0.42 % | 0.42 % | 0.41 % | 0.13 % |
 | 10 kcps | 4.07 % | 4.08 % | 4.00 % | 1.39 % |
-| 50 kcps | 18.92 % | 18.80 % | 17.23 % | 5.65 % |
-| 100 kcps | 34.16 % | 34.06 % | 29.40 % | 8.97 % |
-| 200 kcps | 56.54 % | 56.52 % | 45.44 % | 11.07 % |
-| 500 kcps | 87.53 % | 87.53 % | 67.56 % | 6.44 % |
+| 50 kcps | 18.92 % | 18.79 % | 17.23 % | 5.65 % |
+| 100 kcps | 34.16 % | 34.06 % | 29.40 % | 8.96 % |
+| 200 kcps | 56.53 % | 56.51 % | 45.44 % | 11.07 % |
+| 500 kcps | 87.52 % | 87.53 % | 67.55 % | 6.44 % |
 
 At 100 kcps a channel (loss_pct_100k) the loss is 34.16, 33.57 and 34.81 % at
 tt, ss and ff. The reader waits 26 ns on average there, so the queue adds
@@ -173,26 +175,26 @@ almost nothing to a dead time of over 4 us.
 The error budget of the suktree architecture (section 5.1) shares the hold with at
 most 100 fF of path against 0.9 times 5 pF at ff, a ratio of 2.17 %. The
 short bench `holdshare` gives the model's ratio C_path / (C_hold + C_path)
-from the hold cell and a granted path whose leaf switches on L0 are kit
-devices. The drawn slice is left out of it, because signoff refuses an
-extraction that no longer matches a changed hold cell, which would void the
-run instead of moving the figure. Its C_path is therefore 77.6, 80.9 and
-74.1 fF, below that of the drawn path. The own row `hold_share` holds the
-ratio to 2.17 % at every corner.
+from the hold cell and a granted path that carries two drawn slices on L0,
+with the drawn switches, precharge and buffer extracted and the tree's
+estimated wires, as the `cpath` bench has it. The own row `hold_share` holds
+the ratio to 2.17 % at every corner. The figures below come from the
+`.ci/run` of commit 70c7d4c.
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| As built | 1.527 % | 1.449 % | 1.618 % |
-| Planted fault `hold_quarter` (hold capacitor at a quarter) | 5.83 % | 5.54 % | 6.16 % |
+| As built | 1.971 % | 1.856 % | 2.106 % |
+| Planted fault `hold_quarter` (hold capacitor at a quarter) | 7.09 % | 6.71 % | 7.54 % |
 
-The fault draws the MIM capacitor of `pdhold` 28.85 um square in a copy, and
-signoff's faults check caught it on `hold_share` at all three corners.
+The fault draws the MIM capacitor of `pdhold` at a quarter of its area in a
+copy, in the hold cell's schematic and in the slice's layout alike (57.7 by
+14.425 um), so that the copy's extraction still matches, and signoff's faults
+check caught it on `hold_share` at all three corners.
 
 ## 8 Run time
 
-The model bench runs its eight decks one after another. ngspice took 76.1,
-74.5 and 79.1 s of CPU at tt, ss and ff in the signoff run of section 3, two
-simulations sharing the machine with others, of which the slicemc run took
-47.7, 47.1 and 50.6 s of analysis and the channel deck about 11 s. The whole
-`signoff sim` command took 71.3, 76.0 and 63.1 s of user CPU in single runs.
-The holdshare bench takes about 1 s of ngspice a corner.
+The model bench runs its eight decks and then slicemc one after another.
+ngspice took 54.7, 54.8 and 50.7 s of CPU at tt, ss and ff in the `.ci/run` of
+section 3, two simulations at a time, of which the slicemc run took 35.7, 35.4
+and 32.6 s and the channel and read decks about 6 s each. The holdshare bench
+takes about 3 s a corner.
