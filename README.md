@@ -330,7 +330,10 @@ Every whole-circuit run stays under 15 CPU-minutes. The whole-circuit decks
 took 10.2 to 11.5 ms of CPU an iteration there. The run of commit 71b8b5f on
 the same two cores, with less running beside it and a model bench that
 stopped early (below), took 9.8 to 10.2 ms an iteration and 7,412 CPU-s, so
-the load on the other cores made the same decks up to 16 % slower.
+the load on the other cores made the same decks up to 16 % slower. The
+`.ci/run` of commit 8ab6264, which changed documents only, gave the same
+values, row for row, in 3,897 s of wall time and 7,452 CPU-s (124 min) on
+the same two cores with nothing else running.
 
 Against the 7,411 CPU-s of the run with only the slice drawn (commit
 8aeaac4), CI grew by 7 %. Gear integration, chosen on the stress decks,
