@@ -33,9 +33,8 @@ analog bench of the whole IP runs the extracted leaves, except the
 comparator benches, which hold the comparator alone as its schematic. The
 levels above the leaves, the tree and the top, are hand-written netlists
 whose wires between blocks are still estimates, because the analog top is
-not drawn yet. The
-Python model agrees with the transistors within 0.43 mV at the worst
-corner against 3 mV. The read sequencer passes its own testbench and reset
+not drawn yet. The Python model agrees with the transistors within 0.43 mV
+at the worst corner against 3 mV. The read sequencer passes its own testbench and reset
 test in Icarus and goes through the stock OpenROAD flow with no violation
 and positive slack at its slow and fast corners. All planted faults are
 caught. The datasheet is `doc/datasheet.md`.
@@ -331,7 +330,8 @@ took 10.2 to 11.5 ms of CPU an iteration there. The run of commit 71b8b5f on
 the same two cores, with less running beside it and a model bench that
 stopped early (below), took 9.8 to 10.2 ms an iteration and 7,412 CPU-s, so
 the load on the other cores made the same decks up to 16 % slower. The
-`.ci/run` of commit 8ab6264, which changed documents only, gave the same
+`.ci/run` of commit 8ab6264, which changed documents, pending reasons and a
+plot title only, gave the same
 values, row for row, in 3,897 s of wall time and 7,452 CPU-s (124 min) on
 the same two cores with nothing else running.
 
@@ -343,7 +343,6 @@ maximum step, takes about 290 s a corner. The mismatch, comparator mismatch
 and baseline benches took less than in that run (1,532 against 1,877 s, 145
 against 224 s, 48 to 53 against 62 to 81 s), which was not traced further.
 
-The model bench's block runs once failed in CI when chctl became an
-extracted cell: its read deck uses the kit's inverter, which the chctl
-schematic had brought along, so the kit inverter is now listed among the
-bench's cells.
+The model bench stopped in the run of commit 71b8b5f because its cell list
+lacked the kit inverter once chctl was extracted (note on the model bench's
+cells).

@@ -6,4 +6,4 @@ Once the tree switches were drawn, the slicepk deck stopped at ss with "Timestep
 
 ## 2 Fix
 
-The deck now uses a 1 ns maximum step, as the mismatch deck does, and keeps chgtol at 1 fC. On the drawn slice and switches it ran at every corner. Against the 5 ns step, every error moved by 0.005 mV or less at tt and ff and every FLAG time by 0.1 ns or less. The deck costs about 25 CPU-s more a corner (91 and 93 s of analysis at tt and ff, 103 s at ss).
+The deck now uses a 1 ns maximum step, as the mismatch deck does, and keeps chgtol at 1 fC. On the drawn slice and switches it ran at every corner. Against the 5 ns step, every error moved by 0.005 mV or less at tt and ff and every FLAG time by 0.1 ns or less. The deck costs about 25 CPU-s more a corner (91 and 93 s of analysis at tt and ff, 103 s at ss). Those are the analysis times that `rusage time` prints after the loop, which cover the last of the deck's three transients only: in the `.ci/run` of commit 70c7d4c the three took 286, 302 and 296 s at tt, ss and ff, from the deck's file to its log.
