@@ -14,7 +14,8 @@ design, and the test or run that covers it. The findings R22 to R24 came
 from the runs of the model and of the sequencer's flow, and R25 to R34 from
 a review of the built specification, which reran it on a clean clone, read
 its netlists, benches, layout script and extracted slice, and ran stimuli
-beyond the benches through the whole circuit.
+beyond the benches through the whole circuit. R35 came from runs of the
+whole read chain with pulses soon after a clear.
 
 .. list-table::
    :header-rows: 1
@@ -378,6 +379,12 @@ beyond the benches through the whole circuit.
      - A bench for the on-resistance. Pending rows for the VBL current and
        the flip-flop count.
      - Own row tgsw_ron of ``signoff/core.toml``, ``signoff/pending``.
+   * - R35
+     - The datasheet gave a trigger level 0.25 us after a clear, when a
+       channel at ss is still in WAIT and loses pulses.
+     - Misleads a user
+     - The wait stated in section 3.1 and at RST_N, the column withdrawn.
+     - Reading the datasheet.
 
 2 Lesser findings
 =================

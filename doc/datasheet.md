@@ -55,7 +55,8 @@ The pins of the analog top and of the sequencer are listed below.
 | CONNECT, PRE | in | Close the granted leaf switch, or precharge the tree to VMID |
 | CLR0 to CLR7 | in | Clear the flag of a channel and discharge its hold |
 | RST | in | Reset of the arbiter's pointer bits |
-| CLK, RST_N | in (readseq) | 50 MHz sequencer clock, active-low reset |
+| CLK | in (readseq) | 50 MHz sequencer clock |
+| RST_N | in (readseq) | Active-low reset. RST_N low holds every CLR high, so after RST_N rises every channel ignores its input until HOLD has risen above that input by the comparator's rising trip. A pulse that starts before then is lost (section 3.1). |
 | SETTLE2 to SETTLE0 | in (readseq) | Static settling count, SETTLE + 1 cycles of CONNECT before SAMPLE falls |
 | SAMPLE | out (readseq) | ADC strobe, one cycle wide, the ADC samples on its falling edge |
 
@@ -72,20 +73,22 @@ threshold, the channel starts tracking: the baseline switch opens and the peak
 detector's PMOS common-source device charges HOLD. Once the input falls below
 the held peak by the threshold, FLAG is raised and charging stops, so a later
 pulse cannot add to a held peak. A read clears the flag and discharges HOLD to
-VSS, never into VBL. The channel then waits until its input is below VBL less
-the comparator's rising trip before it can track again, so the tail of a pulse
-that was read cannot trigger it twice.
+VSS, never into VBL, and the channel waits in WAIT before it can track again,
+so the tail of a pulse that was read cannot trigger it twice.
 
 A clear leaves HOLD at VSS, and HOLD returns to VBL through the baseline
-resistor with a time constant near 0.46 us. Until it is back, the trigger
-level lies below the one of section 10 by VBL less HOLD, as listed below
-from the baseline bench at ss (channel c after its clear, in the CI run
-of section 4, every cell of the bench extracted). An 80 mV pulse that starts
-0.5 us after a clear is not flagged (own row after_clear_read, section 4).
+resistor with a time constant near 0.46 us. After a clear a channel ignores
+its input until HOLD has risen above that input by the comparator's rising
+trip. A pulse that starts before then is lost. This holds for every channel
+after RST_N rises. Once the channel has left WAIT, the trigger level lies below the one of section 10 by VBL
+less HOLD until HOLD is back, as listed below from the baseline bench at ss
+(channel c after its clear, in the CI run of section 4, every cell of the
+bench extracted). An 80 mV pulse that starts 0.5 us after a clear is not
+flagged (own row after_clear_read, section 4).
 
-| Time since the clear | 0.25 us | 0.5 us | 1.0 us | 1.5 us | 2.0 us |
-|---|---|---|---|---|---|
-| Trigger level below its settled value, ss | 71.3 mV | 53.3 mV | 30.0 mV | 16.9 mV | 9.5 mV |
+| Time since the clear | 0.5 us | 1.0 us | 1.5 us | 2.0 us |
+|---|---|---|---|---|
+| Trigger level below its settled value, ss | 53.3 mV | 30.0 mV | 16.9 mV | 9.5 mV |
 
 A pile-up whose sum passes the 0.45 V input range is held as far as the
 peak detector can follow it and read as one event. In the seeded stress runs
@@ -449,7 +452,8 @@ signoff/suktree.toml biasop --corner C` at commit 71b8b5f, the drawn bias
 cell extracted) and the comparator's trips at HOLD = 0.1 V of the `cmpr`
 bench in the CI run of section 4 (the comparator's schematic). A channel in
 IDLE starts tracking once its input rises past VBL less the falling trip, and
-leaves WAIT after a read once its input is below VBL less the rising trip. A
+with HOLD back at VBL it leaves WAIT once its input is below VBL less the
+rising trip. A
 pulse whose peak lies between the trigger level and VBL is read as VBL.
 
 | Level | tt | ss | ff |
