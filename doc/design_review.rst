@@ -15,7 +15,8 @@ from the runs of the model and of the sequencer's flow, and R25 to R34 from
 a review of the built specification, which reran it on a clean clone, read
 its netlists, benches, layout script and extracted slice, and ran stimuli
 beyond the benches through the whole circuit. R35 came from runs of the
-whole read chain with pulses soon after a clear.
+whole read chain with pulses soon after a clear, and R36 from the buffer's
+loop with BUS held as in a read.
 
 .. list-table::
    :header-rows: 1
@@ -385,6 +386,12 @@ whole read chain with pulses soon after a clear.
      - Misleads a user
      - The wait stated in section 3.1 and at RST_N, the column withdrawn.
      - Reading the datasheet.
+   * - R36
+     - bufac drove INP through 30 kOhm, which hid 58.4 deg at ss with BUS
+       held as in a read or by an ideal source.
+     - Breaks buffer_pm
+     - Rnull from 22 to 19 um, raising the zero.
+     - bufac, both holdings, own row buffer_pm_read.
 
 2 Lesser findings
 =================
@@ -396,8 +403,8 @@ spread over comparator mismatch at ff is in ``doc/deadtime.md``. The
 drawn buffer's TAIL carries 48.5 fF of extracted wiring and junctions in
 place of the estimated 40 fF, but Magic's extraction for this kit holds no
 n-well capacitance to the substrate, so the pair's well on TAIL (about 22
-to 30 fF by hand) is still in no simulation; the slew row keeps about 9 %
-of margin at ss, and 10 fF on TAIL costs about 0.9 % of it.
+to 30 fF by hand) is still in no simulation; the slew row keeps about
+5.8 % of margin at ss, and 10 fF on TAIL costs about 0.9 % of it.
 
 The lesser findings of the first review are carried as follows. The eighth queued
 read at SETTLE = 7 comes about 3.1 us after its peak, and the datasheet ties

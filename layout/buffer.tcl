@@ -116,7 +116,7 @@ device xsinklow nmos 4 1 13 $xSinkLow $yN C1 C0 [alternate 13 VSS OUT] [lrepeat 
 # capacitor's bottom plate.
 set xNull [expr {$rowEnd + 1.5}]
 set width [expr {$xNull + 2.2}]
-set lNull 22.0
+set lNull 19.0
 set yNull [expr {$height / 2 - 12.5 + $lNull / 2}]
 place xnull rppd $xNull $yNull [list w 1 l $lNull bar 0 guard 0]
 set yZero [expr {$yNull - $lNull / 2 - 0.24}]

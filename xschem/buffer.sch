@@ -80,10 +80,10 @@ C {lab_pin.sym} 880 -300 0 0 {name=l42 sig_type=std_logic lab=VCP}
 C {lab_pin.sym} 920 -270 0 1 {name=l43 sig_type=std_logic lab=MIRROR}
 C {lab_pin.sym} 920 -300 0 1 {name=l44 sig_type=std_logic lab=VDD}
 T {matches Mcaspp} 840 -230 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=Rnull w=1e-6 l=22e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1200 -300 0 0 {name=Rnull w=1e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 -330 0 1 {name=l45 sig_type=std_logic lab=FIRST}
 C {lab_pin.sym} 1200 -270 0 1 {name=l46 sig_type=std_logic lab=ZERO}
-T {5.7 kOhm, zero set for the phase margin at ss and ff} 1140 -230 0 0 0.2 0.2 {}
+T {4.9 kOhm, keeps the LHP zero from lifting the crossover at ss} 1140 -230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1500 -300 0 0 {name=Mvcn w=20u l=0.5u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -330 0 1 {name=l47 sig_type=std_logic lab=VCN}
 C {lab_pin.sym} 1480 -300 0 0 {name=l48 sig_type=std_logic lab=VCN}
