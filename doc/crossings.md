@@ -6,8 +6,8 @@ The table below gives every row of the crossings configuration at its worst corn
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Buffer steps into the ADC's 2 pF, settled to 1 mV (transistors) | at most 60 | 43.706 | ns | ss_hot | 20.73 | 43.706 | met |
-| Buffer phase margin in unity gain with 2 pF, 0.1, 0.3 and 0.46 V in (transistors) | at least 60 | 62.702 | deg | ss_fastpass | 62.702 | 76.57 | met |
+| Buffer steps into the ADC's 2 pF, settled to 1 mV (transistors) | at most 60 | 46.786 | ns | ff_slowpass | 27.43 | 46.786 | met |
+| Buffer phase margin in unity gain with 2 pF, 0.1, 0.3 and 0.46 V in (transistors) | at least 60 | 63.717 | deg | ss_fastpass | 63.717 | 81.006 | met |
 | Peak detector loop phase margin on the slice, four tracking currents, three inputs (extracted slice) | at least 45 | 49.338 | deg | ss_fastpass | 49.338 | 80.744 | met |
 | Comparator rising and falling trips, HOLD at 0.01, 0.1, 0.15 and 0.45 V (transistors) | at least 10, at most 35 | 15.125 | mV | ss_fastpass | 15.125 | 28.126 | met on the schematic |
 | Comparator hysteresis, HOLD at 0.01 to 0.45 V (transistors) | at least 3 | 3.75 | mV | ss_fastpass | 3.75 | 5.4999 | met on the schematic |
@@ -15,9 +15,9 @@ The table below gives every row of the crossings configuration at its worst corn
 | Peak detector OTA input range, where its tail has lost 5 % of its current (extracted slice) | at least 0.46 | 0.51837 | V | ss_hot | 0.51837 | 0.55205 | met on the schematic |
 | Comparator input range, where its tail has lost 5 % of its current (extracted slice) | at least 0.46 | 0.50843 | V | ss_fastpass | 0.50843 | 0.86647 | met on the schematic |
 | Buffer input range at 0.46 V in (transistors) | at least 0.46 | 0.5441 | V | ss_fastpass | 0.5441 | 0.93167 | met on the schematic |
-| Peak error of one extracted slice read onto the loaded tree path, peaks 0.15, 0.3 and 0.45 V | at most 15 | 4.26 | mV | ff_slowpass | 0.1668 | 4.26 | met on the schematic |
+| Peak error of one extracted slice read onto the loaded tree path, peaks 0.15, 0.3 and 0.45 V | at most 15 | 4.2582 | mV | ff_slowpass | 0.1837 | 4.2582 | met on the schematic |
 | Dead time after a 0.45 V event, from the start of the pulse to the fall of WAIT (extracted slice) | at most 4.3 | 4.3008 | us | ff_low | 4.3008 | 4.3008 | missed on the schematic |
-| Peak error of reads next to clears (extracted slice) | at most 15 | 4.2608 | mV | ff_low | 0.1544 | 4.2608 | met on the schematic |
+| Peak error of reads next to clears (extracted slice) | at most 15 | 4.2634 | mV | ff_low | 0.1592 | 4.2634 | met on the schematic |
 | Reads that found no flag among the four events expected in the baseline bench (extracted slice) | at most 0 | 0 | count | ff_low | 0 | 0 | met on the schematic |
 
 Verdict: SIGNOFF FAIL crossings (not signed off): 1 passed; failed: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals, faults
