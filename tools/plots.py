@@ -110,7 +110,7 @@ def buffer(spec, out, run):
     loop.set_xlabel("frequency (Hz)")
     loop.set_ylabel("loop gain (dB), solid")
     phase.set_ylabel("phase (deg), dashed")
-    loop.set_title("Loop gain at 0.3 V")
+    loop.set_title("Loop gain at 0.3 V, BUS held as in a read")
     loop.grid(alpha=0.3)
     loop.legend(loc="lower left")
     save(figure, out / "buffer.png", "the bufstep and bufac benches", run)
