@@ -45,14 +45,15 @@ item that failed is on the pending list, so the IP is not signed off. What
 stays open is the listed miss early_event, together with the plan's design
 targets that are not reached (`signoff/pending`, which CI prints). With the
 drawn buffer the IP with its sequencer draws more than 400 uW at tt (pending
-row ip-power, section 2). On two cores CI took 70 minutes and 132
-CPU-minutes, within the budget of 120 minutes and 150 CPU-minutes
-(section 8).
+row ip-power, section 2). On two cores CI took 100 minutes, within the 120
+minutes of the budget, but 193 CPU-minutes against its 150, because the
+machine ran the same decks 1.2 to 1.9 times slower than in the runs before
+(section 8, pending row ci-cpu).
 
 ## 2 Results
 
 The tables below hold every row of the two signoff configurations at each
-corner, from the `.ci/run` of commit 70c7d4c on a clean clone (section 8).
+corner, from the `.ci/run` of commit 6889973 on a clean clone (section 8).
 "Extracted" marks the rows whose bench runs every cell of the IP that it
 holds as extracted by `make extract`, with the fingers of each device merged.
 Signoff prints those rows as met on the schematic, because the kit gates that
@@ -73,10 +74,10 @@ The whole IP (`signoff/suktree.toml`) gives the figures below.
 | readout (faults) | 0 | extracted | 0 | 0 | 0 |
 | all_flags (errors) | 0 | extracted | 0 | 0 | 0 |
 | latency | 6 ns, at ss | extracted | | 2.274 ns | |
-| peak_error | 15 mV | extracted | 3.227 mV | 3.221 mV | 3.708 mV |
+| peak_error | 15 mV | extracted | 3.227 mV | 3.222 mV | 3.708 mV |
 | mismatch, 40 samples | 25 mV, at ss | extracted | | 8.92 mV (sample 34) | |
-| settling (steps into 2 pF) | 60 ns | extracted | 38.5 ns | 40.2 ns | 39.6 ns |
-| buffer_pm | 60 deg | extracted | 71.2 deg | 71.6 deg | 65.7 deg |
+| settling (steps into 2 pF) | 60 ns | extracted | 38.5 ns | 36.2 ns | 38.7 ns |
+| buffer_pm (BUS held as in a read, or INP by an ideal source) | 60 deg | extracted | 72.6 deg | 70.9 deg | 67.5 deg |
 | pd_pm (four tracking currents, three inputs) | 45 deg | extracted | 56.7 deg | 55.8 deg | 61.7 deg |
 | power, analog part | 400 uW, at tt | extracted | 365.6 uW | | |
 | droop (stretch) | 1 mV, at ff | extracted | | | 0.961 mV |
@@ -87,26 +88,27 @@ The whole IP (`signoff/suktree.toml`) gives the figures below.
 | seq_slack_slow | 0 ns or more | routed, slow 1.08 V 125 C | 0.378 ns | | |
 | seq_slack_fast | 0 ns or more | routed, fast 1.32 V -40 C | 0.128 ns | | |
 | hold_share (own) | 2.17 % | model, extracted path | 1.971 % | 1.856 % | 2.106 % |
-| queued_error (own) | 15 mV | extracted | 3.871 mV | 3.111 mV | 4.217 mV |
+| queued_error (own) | 15 mV | extracted | 3.871 mV | 3.109 mV | 4.218 mV |
 | late_reads (own) | 0 | extracted | 0 | 0 | 0 |
-| late_error (own) | 15 mV | extracted | 3.019 mV | 3.248 mV | 3.783 mV |
+| late_error (own) | 15 mV | extracted | 3.019 mV | 3.247 mV | 3.784 mV |
 | mutex (own, 28 skews) | 0 | extracted | 0 | 0 | 0 |
 | address (own, lone flags settling on a wrong code) | 0 | extracted | 0 | 0 | 0 |
 | cmpr_trips (own) | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV |
 | cmpr_trips_mismatch (own, 40 samples) | 10 to 35 mV, at ss | schematic | | 12.9 to 30.9 mV | |
 | cmpr_hysteresis (own) | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV |
 | cmpr_delay (own, 10 mV overdrive) | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns |
-| baseline_error (own) | 15 mV | extracted | 3.025 mV | 3.052 mV | 4.091 mV |
+| baseline_error (own) | 15 mV | extracted | 3.027 mV | 3.052 mV | 4.092 mV |
 | baseline_missed (own) | 0 | extracted | 0 | 0 | 0 |
 | dead_time (own) | 4.3 us | extracted | 4.206 us | 4.181 us | 4.280 us |
-| vbl_shift (own) | 5 mV | extracted | 2.19 mV | 1.69 mV | 2.75 mV |
+| vbl_shift (own) | 5 mV | extracted | 2.19 mV | 1.69 mV | 2.76 mV |
 | after_clear_read (own, 80 mV pulse 0.5 us after a clear, flagged) | 0 | extracted | 0 | 0 | 0 |
 | early_event (own, listed miss) | 0 | extracted | 1, pending | 1, pending | 1, pending |
 | ota_margin (own) | 0.46 V | extracted | 0.629 V | 0.523 V | 0.576 V |
 | cmpr_margin (own) | 0.46 V | extracted | 0.672 V | 0.507 V | 0.868 V |
 | buffer_margin (own) | 0.46 V | extracted | 0.725 V | 0.544 V | 0.932 V |
+| buffer_pm_read (own, BUS held as in a read) | 60 deg | extracted | 72.6 deg | 70.9 deg | 67.5 deg |
 | mismatch_flag_lead (own, FLAG before the read, 40 samples) | 0 ns or more, at ss | extracted | | 271.2 ns (sample 19) | |
-| idle_error (own) | 15 mV, at ff | extracted | | | 4.216 mV |
+| idle_error (own) | 15 mV, at ff | extracted | | | 4.217 mV |
 | idle_false_starts (own, 200 us idle) | 0, at ff | extracted | | | 0 |
 | idle_hold_drift (own, 200 us idle) | 5 mV, at ff | extracted | | | 0.031 mV |
 
@@ -124,7 +126,7 @@ slice_peak_error, with every cell of the bench extracted.
 | arbnode_pair (own, contested pair, faults) | 0 | extracted | 0 | 0 | 0 |
 | chctl_states (own, wrong outputs) | 0 | extracted | 0 | 0 | 0 |
 | buffer_offset (own) | -1.5 to 1.5 mV | extracted | 0.182 mV | 0.212 mV | 0.311 mV |
-| buffer_slew (own) | 15 V/us or more | extracted | 17.57 V/us | 16.44 V/us | 17.23 V/us |
+| buffer_slew (own) | 15 V/us or more | extracted | 17.19 V/us | 15.86 V/us | 16.97 V/us |
 | bias_vbl (own, 10 us after a ramp from zero) | 100 to 150 mV | extracted | 109.9 mV | 116.3 mV | 102.7 mV |
 | bias_vmid (own, the same) | 273 to 328 mV | extracted | 305.4 mV | 323.0 mV | 285.4 mV |
 
@@ -139,7 +141,8 @@ power row holds the analog part only, because the sequencer runs in d_cosim.
 The routed sequencer adds 48.9 uW at tt with one read per microsecond
 (`seqflow`), so the IP draws 414.5 uW against 400 uW, since the drawn buffer
 draws 111.1 uA (pending row ip-power). The four crossings of the corners
-(`make crossings`, outside CI) are tabled in `doc/crossings.md`.
+(`make crossings`, outside CI, at commit 38f5a32) are tabled in
+`doc/crossings.md`.
 
 ## 3 The drawn cells
 
@@ -274,9 +277,13 @@ tests, the own layout checks, then `signoff run signoff/core.toml` and
 runs in the CI run of section 8 were:
 
 ```
-SIGNOFF PASS core: 6 passed; not applicable: lef, rebuilt, goals
-SIGNOFF OPEN suktree (not signed off): 2 passed; open: spec; not applicable: logic, liberty, arcs, reference, rebuilt, goals
+SIGNOFF PASS core: 5 passed; not applicable: lock, lef, rebuilt, goals
+SIGNOFF OPEN suktree (not signed off): 1 passed; open: spec; not applicable: lock, logic, liberty, arcs, reference, rebuilt, goals
 ```
+
+That clone stood where signoff finds no locked originals to compare, so its
+lock check was not applicable; `signoff lock` in the working checkout of
+the same commit passed.
 
 ## 7 Files
 
@@ -297,52 +304,42 @@ SIGNOFF OPEN suktree (not signed off): 2 passed; open: spec; not applicable: log
 ## 8 Run times
 
 The figures below are ngspice's elapsed time of each run in the `.ci/run` of
-commit 70c7d4c on a clean clone with an empty HOME, pinned to two cores
-(`taskset -c 6,7`), where signoff ran two simulations at a time while other
-simulations ran on other cores of the machine, so they are close to CPU time.
-The model bench prints its own ngspice CPU time. The rows marked (files) are
-the time from a run's deck to its last log in that run, for benches that
-print no time of their own, and slicepk, whose deck prints the time of its
-last transient only.
+commit 6889973 on a clean clone with an empty HOME, pinned to two cores
+(`taskset -c 6,7`), where signoff ran two simulations at a time and no other
+simulation ran on the machine, so they are close to CPU time. The model bench
+prints its own ngspice CPU time. The rows marked (files) are the time from a
+run's deck to its last log in that run, for benches that print no time of
+their own, and slicepk, whose deck prints the time of its last transient
+only.
 
 | Bench | tt | ss | ff |
 |---|---|---|---|
-| readout (11.6 us, whole circuit) | 770 s | 804 s | 738 s |
-| allflags (10.3 us, whole circuit) | 733 s | 694 s | 664 s |
-| slicemc, 40 samples | | 1,532 s | |
-| slicepk (drawn core, three peaks, files) | 286 s | 302 s | 296 s |
-| cmprmc, 40 samples | | 145 s | |
-| mutex, 28 runs each (files) | 68 s | 70 s | 65 s |
-| model (ngspice CPU, its slicemc run about 35 s of it) | 55 s | 55 s | 51 s |
-| baseline | 53 s | 52 s | 48 s |
-| latency | 35 s | 39 s | 37 s |
-| idle | | | 21 s |
-| bufstep (files) | 11 s | 12 s | 11 s |
-| cmpr, sliceop, droop, bufac, pdac, holdshare and the other benches of the drawn core | under 8 s each | | |
-| seqflow (user and system time, once, in a `signoff sim` beside other runs) | 80 s | | |
+| readout (11.6 us, whole circuit) | 905 s | 928 s | 928 s |
+| allflags (10.3 us, whole circuit) | 938 s | 957 s | 959 s |
+| slicemc, 40 samples | | 2,902 s | |
+| slicepk (drawn core, three peaks, files) | 381 s | 393 s | 353 s |
+| cmprmc, 40 samples | | 244 s | |
+| mutex, 28 runs each (files) | 115 s | 95 s | 117 s |
+| model (ngspice CPU, its slicemc run 53 to 70 s of it) | 86 s | 83 s | 98 s |
+| baseline | 83 s | 83 s | 65 s |
+| latency | 53 s | 71 s | 62 s |
+| idle | | | 39 s |
+| bufstep (files) | 26 s | 22 s | 16 s |
+| cmpr, sliceop, droop, bufac, pdac, holdshare and the other benches of the drawn core | under 12 s each | | |
+| seqflow (user and system time, once, in a `signoff sim` beside other runs, at commit 71b8b5f) | 80 s | | |
 | seqtb, seqreset (time, once) | under 2 s each | | |
 
 That CI run ended with exit 0, `SIGNOFF PASS` for the drawn core and
-`SIGNOFF OPEN` for the whole IP in 4,203 s of wall time and 7,948 CPU-s
-(132 min), within the 120 minutes and the 150 CPU-minutes of the budget.
-Every whole-circuit run stays under 15 CPU-minutes. The whole-circuit decks
-took 10.2 to 11.5 ms of CPU an iteration there. The run of commit 71b8b5f on
-the same two cores, with less running beside it and a model bench that
-stopped early (below), took 9.8 to 10.2 ms an iteration and 7,412 CPU-s, so
-the load on the other cores made the same decks up to 16 % slower. The
-`.ci/run` of commit 8ab6264, which changed documents, pending reasons and a
-plot title only, gave the same
-values, row for row, in 3,897 s of wall time and 7,452 CPU-s (124 min) on
-the same two cores with nothing else running.
-
-Against the 7,411 CPU-s of the run with only the slice drawn (commit
-8aeaac4), CI grew by 7 %. Gear integration, chosen on the stress decks,
-takes about 12 % more iterations in the whole-circuit decks (note on
-simulation cost), and slicepk, which now holds drawn cells only with a 1 ns
-maximum step, takes about 290 s a corner. The mismatch, comparator mismatch
-and baseline benches took less than in that run (1,532 against 1,877 s, 145
-against 224 s, 48 to 53 against 62 to 81 s), which was not traced further.
-
-The model bench stopped in the run of commit 71b8b5f because its cell list
-lacked the kit inverter once chctl was extracted (note on the model bench's
-cells).
+`SIGNOFF OPEN` for the whole IP in 6,029 s of wall time and 11,597 CPU-s
+(193 min). The wall time is within the 120 minutes of the budget, but the
+CPU time exceeds its 150 CPU-minutes, and readout and allflags each exceed
+the 15 CPU-minutes of a whole-circuit run (pending row ci-cpu). The work is
+about the same as before: readout at tt takes 68,067 iterations, and 67,788 with
+the buffer before its shorter Rnull, and allflags at tt 66,961 against
+66,663. The machine was slower. The whole-circuit decks took 13.3 to 14.8 ms
+of CPU an iteration, against 10.2 to 11.5 ms in the `.ci/run` of commit
+70c7d4c (7,948 CPU-s, 132 min, on the same two cores), and the latency deck,
+whose netlist is unchanged since that run, took 53 to 71 s against 35 to
+39 s, and cmprmc, which holds the comparator alone, 244 s against 145 s. Run outside CI after it, readout and allflags at tt with the earlier
+buffer took 1,035 and 1,050 s, and a fixed Python loop took 1.9 to 3.6 s of
+CPU on idle cores of the same machine from one run to the next.

@@ -128,9 +128,9 @@ synchronizer. One read takes 9 + SETTLE cycles of 20 ns, as listed below.
 
 SETTLE must be 2 or more. SAMPLE falls (SETTLE + 1) cycles of 20 ns after
 CONNECT rises, so SETTLE 0 samples after 20 ns, before the buffer has settled
-to 1 mV, and SETTLE 1 after 40 ns, which leaves no margin on its settling
-(38.5 to 40.2 ns, row settling in section 4). SETTLE 2 samples after 60 ns,
-within the buffer's 60 ns settling limit.
+to 1 mV, and SETTLE 1 after 40 ns, which leaves little margin on its
+settling (36.2 to 38.7 ns at the three corners, row settling in section 4).
+SETTLE 2 samples after 60 ns, within the buffer's 60 ns settling limit.
 
 PRE and CONNECT never overlap, and SAMPLE falls one cycle before CONNECT.
 With the default SETTLE of 3 a read takes 240 ns and SAMPLE falls 80 ns after
@@ -166,7 +166,7 @@ is unknown (`seqreset`).
 
 The rows of the specification are listed below with their limits and their
 worst value at each corner. The figures come from the `.ci/run` of commit
-70c7d4c on a clean clone. "Extracted" marks the rows whose bench runs every
+6889973 on a clean clone. "Extracted" marks the rows whose bench runs every
 cell of the IP that it holds as extracted from its layout, with the tree's
 estimated wires between the cells, "schematic" the comparator benches, which
 hold the comparator alone as its schematic, "model" the figures of the Python
@@ -180,10 +180,10 @@ limit.
 | readout, the same at every corner | 0 | extracted | 0 | 0 | 0 | |
 | all_flags, eight flags at once | 0 | extracted | 0 | 0 | 0 | |
 | latency, lone flag to address | 6 ns, at ss | extracted | | 2.274 ns | | 3.73 ns |
-| peak_error, peaks 0.15 to 0.45 V | 15 mV | extracted | 3.227 mV | 3.221 mV | 3.708 mV | 11.29 mV |
+| peak_error, peaks 0.15 to 0.45 V | 15 mV | extracted | 3.227 mV | 3.222 mV | 3.708 mV | 11.29 mV |
 | mismatch, 40 samples | 25 mV, at ss | extracted | | 8.92 mV | | 16.08 mV |
-| settling, 0.3 V steps into 2 pF to 1 mV | 60 ns | extracted | 38.5 ns | 40.2 ns | 39.6 ns | 19.8 ns |
-| buffer_pm | 60 deg or more | extracted | 71.2 deg | 71.6 deg | 65.7 deg | 5.7 deg |
+| settling, 0.3 V steps into 2 pF to 1 mV | 60 ns | extracted | 38.5 ns | 36.2 ns | 38.7 ns | 21.3 ns |
+| buffer_pm, BUS held as in a read or by an ideal source | 60 deg or more | extracted | 72.6 deg | 70.9 deg | 67.5 deg | 7.5 deg |
 | pd_pm, peak detector loop | 45 deg or more | extracted | 56.7 deg | 55.8 deg | 61.7 deg | 10.8 deg |
 | power, analog part, one event per microsecond | 400 uW, at tt | extracted | 365.6 uW | | | 34.4 uW (the sequencer's 48.9 uW exceeds it, section 8) |
 | droop over 10 us (stretch) | 1 mV, at ff | extracted | | | 0.961 mV | 0.04 mV |
@@ -202,26 +202,27 @@ benches of the drawn core, one for each drawn cell.
 
 | Row | Limit | Source | tt | ss | ff | Margin |
 |---|---|---|---|---|---|---|
-| queued_error, eight 0.45 V peaks at once | 15 mV | extracted | 3.871 mV | 3.111 mV | 4.217 mV | 10.78 mV |
+| queued_error, eight 0.45 V peaks at once | 15 mV | extracted | 3.871 mV | 3.109 mV | 4.218 mV | 10.78 mV |
 | late_reads, eight 0.15 V peaks at SETTLE = 7 | 0 | extracted | 0 | 0 | 0 | |
-| late_error, the same reads | 15 mV | extracted | 3.019 mV | 3.248 mV | 3.783 mV | 11.22 mV |
+| late_error, the same reads | 15 mV | extracted | 3.019 mV | 3.247 mV | 3.784 mV | 11.22 mV |
 | mutex, 28 skews through zero | 0 | extracted | 0 | 0 | 0 | |
 | address, lone flags on a wrong code | 0 | extracted | 0 | 0 | 0 | |
 | cmpr_trips | 10 to 35 mV | schematic | 17.9 to 23.9 mV | 18.6 to 25.4 mV | 17.1 to 22.9 mV | 7.1 mV |
 | cmpr_trips_mismatch, 40 samples | 10 to 35 mV, at ss | schematic | | 12.9 to 30.9 mV | | 2.9 mV |
 | cmpr_hysteresis | 3 mV or more | schematic | 4.25 mV | 4.25 mV | 4.00 mV | 1.00 mV |
 | cmpr_delay, 10 mV overdrive | 100 ns | schematic | 55.6 ns | 57.7 ns | 53.0 ns | 42.3 ns |
-| baseline_error, reads next to clears | 15 mV | extracted | 3.025 mV | 3.052 mV | 4.091 mV | 10.91 mV |
+| baseline_error, reads next to clears | 15 mV | extracted | 3.027 mV | 3.052 mV | 4.092 mV | 10.91 mV |
 | baseline_missed | 0 | extracted | 0 | 0 | 0 | |
 | dead_time after a 0.45 V event | 4.3 us | extracted | 4.206 us | 4.181 us | 4.280 us | 0.020 us |
-| vbl_shift | 5 mV | extracted | 2.19 mV | 1.69 mV | 2.75 mV | 2.25 mV |
+| vbl_shift | 5 mV | extracted | 2.19 mV | 1.69 mV | 2.76 mV | 2.24 mV |
 | after_clear_read, an 80 mV pulse 0.5 us after a clear flagged | 0 | extracted | 0 | 0 | 0 | |
 | early_event, listed miss | 0 | extracted | 1 | 1 | 1 | open (section 10) |
 | ota_margin | 0.46 V or more | extracted | 0.629 V | 0.523 V | 0.576 V | 0.063 V |
 | cmpr_margin | 0.46 V or more | extracted | 0.672 V | 0.507 V | 0.868 V | 0.047 V |
 | buffer_margin | 0.46 V or more | extracted | 0.725 V | 0.544 V | 0.932 V | 0.084 V |
+| buffer_pm_read, BUS held as in a read | 60 deg or more | extracted | 72.6 deg | 70.9 deg | 67.5 deg | 7.5 deg |
 | mismatch_flag_lead, FLAG before the read, 40 samples | 0 ns or more, at ss | extracted | | 271.2 ns | | 271.2 ns |
-| idle_error after 200 us idle | 15 mV, at ff | extracted | | | 4.216 mV | 10.78 mV |
+| idle_error after 200 us idle | 15 mV, at ff | extracted | | | 4.217 mV | 10.78 mV |
 | idle_false_starts, TRK or FLAG in 200 us idle | 0, at ff | extracted | | | 0 | |
 | idle_hold_drift over 200 us idle | 5 mV, at ff | extracted | | | 0.031 mV | 4.97 mV |
 | hold_share, C_path / (C_hold + C_path) | 2.17 % | model, extracted path | 1.971 % | 1.856 % | 2.106 % | 0.064 % |
@@ -232,7 +233,7 @@ benches of the drawn core, one for each drawn cell.
 | arbnode_pair, contested pair on one node | 0 | extracted | 0 | 0 | 0 | |
 | chctl_states, wrong outputs | 0 | extracted | 0 | 0 | 0 | |
 | buffer_offset | -1.5 to 1.5 mV | extracted | 0.182 mV | 0.212 mV | 0.311 mV | 1.19 mV |
-| buffer_slew, 20 to 80 % of 0.3 V into 2 pF | 15 V/us or more | extracted | 17.57 V/us | 16.44 V/us | 17.23 V/us | 1.44 V/us |
+| buffer_slew, 20 to 80 % of 0.3 V into 2 pF | 15 V/us or more | extracted | 17.19 V/us | 15.86 V/us | 16.97 V/us | 0.86 V/us |
 | bias_vbl, 10 us after a supply ramp from zero | 100 to 150 mV | extracted | 109.9 mV | 116.3 mV | 102.7 mV | 2.7 mV |
 | bias_vmid, the same | 273 to 328 mV | extracted | 305.4 mV | 323.0 mV | 285.4 mV | 5.0 mV |
 
@@ -245,7 +246,10 @@ shares with the path, which sits near VMID, changes sign across the range.
 
 The buffer's step response into 2 pF and its loop gain at 0.3 V in, from the
 `bufstep` and `bufac` benches (drawn buffer and bias cell, extracted), are
-plotted below.
+plotted below. The loop is broken at INN, with BUS held as in a read by
+channel 0's hold through its leaf switch and the granted path. The
+buffer_pm row also takes a copy of the loop whose INP an ideal source holds,
+and the worst of both is given above.
 
 ![Buffer step and loop gain](plots/buffer.png)
 
@@ -274,7 +278,7 @@ exceed 4.3 us. On the worst sample (4.38 us) the event 4.5 us after the
 0.45 V event, where the readout bench places its second one, is still read.
 
 Event loss under Poisson arrivals on all eight channels comes from the model
-(`model` bench of the `.ci/run` of commit 70c7d4c): an event-level
+(`model` bench of the `.ci/run` of commit 6889973): an event-level
 simulation of 20,000 events a channel with a fixed seed, each taken as
 0.45 V, with the dead time of the model's own exit deck (4.164, 4.073 and
 4.258 us at tt, ss and ff), the flag delay, the release after a read, and one
@@ -308,16 +312,16 @@ a thirtieth of the steepest tracking current, integrated from 1 kHz to
 that of the path at VOUT, which the ADC's 2 pF samples. The two add in power.
 The kit's rppd resistors carry their thermal noise in `.noise`, which the bench
 checks on two in series at every corner. The estimates below come from the
-model bench of the `.ci/run` of commit 70c7d4c.
+model bench of the `.ci/run` of commit 6889973.
 
 | Figure (model, from `.noise`) | tt | ss | ff |
 |---|---|---|---|
 | kT/C of the hold | 28.8 uV | 26.2 uV | 33.1 uV |
 | Hold while tracking | 123.7 uV | 130.7 uV | 136.9 uV |
-| Buffer and path at VOUT | 336.5 uV | 344.0 uV | 338.2 uV |
-| Read noise, rms | 358.6 uV | 368.0 uV | 364.8 uV |
+| Buffer and path at VOUT | 315.0 uV | 316.1 uV | 324.5 uV |
+| Read noise, rms | 338.4 uV | 342.0 uV | 352.2 uV |
 
-The read noise is about 0.37 mV rms, small beside the peak error. No
+The read noise is about 0.35 mV rms, small beside the peak error. No
 figure of section 4 includes noise, because a transient has none.
 
 ## 7 Droop and the settling count
@@ -339,9 +343,9 @@ specification's stretch row), where leakage is largest.
 | 7 | 320 ns | 300 ns | 2.34 us | 0.22 mV |
 
 The all-flags bench reads eight 0.15 V peaks at SETTLE = 7, the last about
-3.1 us after its peak, within 3.019, 3.248 and 3.783 mV at tt, ss and ff
+3.1 us after its peak, within 3.019, 3.247 and 3.784 mV at tt, ss and ff
 (own row late_error), and eight 0.45 V peaks at SETTLE = 3 within 3.871,
-3.111 and 4.217 mV (own row queued_error). Between the first and the
+3.109 and 4.218 mV (own row queued_error). Between the first and the
 eighth 0.45 V read the error grows by about 0.6 mV at tt, which is more than
 droop alone, because the input pair's coupling into HOLD continues while the
 pulse falls.
@@ -353,7 +357,7 @@ analog part comes from the readout bench, whose sequencer runs in d_cosim and
 draws nothing from VDD, so the sequencer's power comes from the stock flow:
 OpenSTA on the routed netlist with the switching of a gate-level run at one
 read per microsecond (section 3.4). Both come from the `.ci/run` of commit
-70c7d4c.
+6889973.
 
 | Part | Power at tt | Source |
 |---|---|---|
@@ -431,7 +435,7 @@ is judged on the transistors of the analog part, which meet it.
 
 | Target | Plan | Reached | Consequence |
 |---|---|---|---|
-| Buffer GBW | 30 MHz | 28.5 MHz at ff with 0.1 V in | Settling and phase margin hold |
+| Buffer GBW | 30 MHz | 30.5 MHz at ff with 0.1 V in, 27.9 to 28.8 MHz at the hot crossings (`make crossings`) | Settling and phase margin hold |
 | Buffer DC gain | 66 dB | 65 dB at ff, 63 dB at ff with 1.08 V | Its offset and gain error stay under 0.3 mV (model) |
 | Supply currents | OTA 4 uA, comparator 3 uA, buffer 80 uA | about 9 uA, 5.7 to 7.6 uA, 111.1 uA at tt for the drawn buffer | The power row holds |
 | Comparator delay on a pulse's tail | 80 ns | 130 ns at ss on a 60 mV/us ramp, with the comparator as drawn before its dummy fingers | The dead time holds at the three corners, because the exit level at ff lies above 75 mV (table below) |
@@ -443,7 +447,7 @@ is judged on the transistors of the analog part, which meet it.
 | Baseline VBL | 0.1 V | 110, 118 and 102 mV at tt, ss and ff | See below |
 | Sequencer power | about 20 uW | 48.9 uW at tt | With the drawn buffer the IP draws more than 400 uW at tt (section 8) |
 | IP power with the sequencer | 400 uW | 414.5 uW at tt | The analog part meets the power row with 365.6 uW (section 8) |
-| Charge-sharing term at ff, 0.45 V | -3.8 mV | -5.33 mV (model), because the path sits below VMID after PRE falls | The peak error holds with over 11 mV of margin |
+| Charge-sharing term at ff, 0.45 V | -3.8 mV | -5.34 mV (model), because the path sits below VMID after PRE falls | The peak error holds with over 11 mV of margin |
 
 VBL stays at 0.1 V or more at every corner so that the exit level after a
 0.45 V event stays above 75 mV at ff. The baseline and the levels that follow

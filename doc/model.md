@@ -60,7 +60,7 @@ read times of that run.
 ## 3 Parameters
 
 The parameters of the model at each corner are listed below, from the model
-bench of the `.ci/run` of commit 70c7d4c, every drawn cell extracted.
+bench of the `.ci/run` of commit 6889973, every drawn cell extracted.
 
 | Parameter | tt | ss | ff |
 |---|---|---|---|
@@ -70,10 +70,10 @@ bench of the `.ci/run` of commit 70c7d4c, every drawn cell extracted.
 | C_hold (hold cell) | 5.004 pF | 5.503 pF | 4.506 pF |
 | C_path (drawn slices on L0) | 100.59 fF | 104.09 fF | 96.94 fF |
 | Precharge level, V_p at CONNECT | 0.306 V, 0.249 V | 0.328 V, 0.293 V | 0.284 V, 0.197 V |
-| Switch charge q_0, q_1 | +3.53 fC, +1.25 fC/V | +2.11 fC, +1.59 fC/V | +5.12 fC, +0.21 fC/V |
+| Switch charge q_0, q_1 | +3.55 fC, +1.23 fC/V | +2.11 fC, +1.58 fC/V | +5.16 fC, +0.21 fC/V |
 | Buffer e_0, e_1 | +0.201 mV, -0.137 mV/V | +0.231 mV, -0.136 mV/V | +0.344 mV, -0.231 mV/V |
-| Buffer crossover, phase margin | 46.5 MHz, 71.0 deg | 55.7 MHz, 71.3 deg | 35.8 MHz, 65.6 deg |
-| Buffer slew up, down | 29.1, 19.8 V/us | 30.4, 20.7 V/us | 25.4, 18.3 V/us |
+| Buffer crossover, phase margin | 41.4 MHz, 71.0 deg | 46.4 MHz, 75.7 deg | 33.8 MHz, 63.5 deg |
+| Buffer slew up, down | 26.4, 18.9 V/us | 27.3, 19.7 V/us | 23.4, 17.9 V/us |
 
 C_path comes from the cap deck's AC probe with the path at its precharge
 level. The `cpath` bench of the drawn core, an AC probe of the same path at
@@ -89,15 +89,15 @@ largest difference to 3 mV at every corner.
 
 | Corner | Peak | Transistors | Model | Difference |
 |---|---|---|---|---|
-| tt | 0.15 V | +2.884 | +3.128 | 0.244 |
-| tt | 0.30 V | -0.297 | +0.019 | 0.317 |
+| tt | 0.15 V | +2.884 | +3.129 | 0.245 |
+| tt | 0.30 V | -0.297 | +0.020 | 0.317 |
 | tt | 0.45 V | -2.990 | -3.090 | 0.100 |
 | ss | 0.15 V | +3.165 | +3.398 | 0.233 |
 | ss | 0.30 V | +0.180 | +0.496 | 0.316 |
-| ss | 0.45 V | -2.378 | -2.405 | 0.027 |
+| ss | 0.45 V | -2.377 | -2.405 | 0.028 |
 | ff | 0.15 V | +3.454 | +3.723 | 0.269 |
 | ff | 0.30 V | -0.285 | +0.142 | 0.427 |
-| ff | 0.45 V | -3.253 | -3.434 | 0.181 |
+| ff | 0.45 V | -3.254 | -3.434 | 0.180 |
 
 agree_mv is 0.317, 0.316 and 0.427 mV at tt, ss and ff. The terms at the two
 ends of the range are given below in mV. Charge sharing with the path, which
@@ -107,12 +107,12 @@ charge and the capture offset work against it. The settling residue is below
 
 | Corner, peak | Capture | Droop | Sharing | Switch | Buffer |
 |---|---|---|---|---|---|
-| tt, 0.15 V | +0.269 | +0.001 | +1.949 | +0.729 | +0.180 |
-| tt, 0.45 V | -0.076 | +0.000 | -3.956 | +0.802 | +0.140 |
+| tt, 0.15 V | +0.269 | +0.001 | +1.948 | +0.731 | +0.180 |
+| tt, 0.45 V | -0.076 | +0.000 | -3.957 | +0.803 | +0.140 |
 | ss, 0.15 V | +0.113 | +0.000 | +2.656 | +0.418 | +0.211 |
 | ss, 0.45 V | -0.170 | +0.000 | -2.908 | +0.503 | +0.171 |
-| ff, 0.15 V | +1.315 | +0.012 | +0.968 | +1.119 | +0.309 |
-| ff, 0.45 V | +0.539 | -0.013 | -5.334 | +1.133 | +0.241 |
+| ff, 0.15 V | +1.315 | +0.012 | +0.960 | +1.127 | +0.309 |
+| ff, 0.45 V | +0.539 | -0.013 | -5.342 | +1.141 | +0.241 |
 
 ## 5 Noise at the falling edge of SAMPLE
 
@@ -129,8 +129,8 @@ listed below, beside kT/C of the hold cell's capacitance.
 |---|---|---|---|
 | kT/C of C_hold (ktc_uv) | 28.8 uV | 26.2 uV | 33.1 uV |
 | Hold while tracking | 123.7 uV | 130.7 uV | 136.9 uV |
-| Buffer and path at VOUT | 336.5 uV | 344.0 uV | 338.2 uV |
-| Read noise, rms (noise_uv) | 358.6 uV | 368.0 uV | 364.8 uV |
+| Buffer and path at VOUT | 315.0 uV | 316.1 uV | 324.5 uV |
+| Read noise, rms (noise_uv) | 338.4 uV | 342.0 uV | 352.2 uV |
 
 The kit's rppd is an OSDI model, and the bench checks that `.noise` gives it
 its thermal noise: two rppd in series show 1.000 of 4kTR at their middle at
@@ -194,7 +194,11 @@ check caught it on `hold_share` at all three corners.
 ## 8 Run time
 
 The model bench runs its eight decks and then slicemc one after another.
-ngspice took 54.7, 54.8 and 50.7 s of CPU at tt, ss and ff in the `.ci/run` of
-section 3, two simulations at a time, of which the slicemc run took 35.7, 35.4
-and 32.6 s and the channel and read decks about 6 s each. The holdshare bench
+ngspice took 86.3, 83.0 and 98.2 s of CPU at tt, ss and ff in the `.ci/run` of
+section 3, two simulations at a time, of which the slicemc run took 53.5, 56.9
+and 69.6 s and the channel and read decks 6 to 15 s each. The run of commit
+70c7d4c took 54.7, 54.8 and 50.7 s with the buffer before its shorter Rnull.
+The work is about the same: the nominal slicemc deck at ss takes 16,601
+iterations with the present buffer and 16,738 with that one, so the
+difference is the machine's speed (README, section 8). The holdshare bench
 takes about 3 s a corner.
