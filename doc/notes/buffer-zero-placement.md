@@ -5,7 +5,7 @@
 The loop-gain bench drove INP through three rppd segments, about 30 kOhm
 with 100 fF. Near the crossover INP then follows INN through the input
 pair's gate capacitance, which lowers the loop gain and the crossover and
-adds about 12 degrees. In a read BUS reaches the 5 pF hold through the leaf
+adds about 13 degrees at ss and 0.3 V. In a read BUS reaches the 5 pF hold through the leaf
 switch and two tree switches, which hold INP far more firmly. Held that
 way, or by an ideal source, the extracted buffer gave 58.7 and 58.4 degrees
 at ss, and 52.5 degrees at slow transistors with 1.32 V and 0 C.
@@ -35,7 +35,8 @@ resistor's lower head, which carries ZERO, stays where it was.
 
 The figures below come from `signoff sim` of bufac, bufstep and sliceop in
 `signoff/suktree.toml` and of bufos in `signoff/core.toml` on the extracted
-buffer. Each is the worst over its bench's cases.
+buffer, at commit 38f5a32, and the CI run of commit 6889973 gave the same.
+Each is the worst over its bench's cases.
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
@@ -53,9 +54,9 @@ The rising slew at ss keeps 5.8 % above the 15 V/us of the architecture.
 
 ## 4 Variants
 
-The variants below were run on the merged extraction with the sizes edited
-in the netlist and in the schematic, at tt, ss, ff and at slow transistors
-with 1.32 V and 0 C (ss, 1.32 V). The phase margin is the worst of the held
+The variants below were run on the merged extraction of commit a9f1fda with
+the sizes edited in the netlist and in the schematic, at tt, ss, ff and at
+slow transistors with 1.32 V and 0 C (ss, 1.32 V). The phase margin is the worst of the held
 and ideal cases and of 0.1, 0.3 and 0.46 V in, and the slew the rising one
 at ss on the merged extraction (16.82 V/us as drawn before the fix).
 
