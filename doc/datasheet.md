@@ -80,10 +80,10 @@ A clear leaves HOLD at VSS, and HOLD returns to VBL through the baseline
 resistor with a time constant near 0.46 us. After a clear a channel ignores
 its input until HOLD has risen above that input by the comparator's rising
 trip. A pulse that starts before then is lost. This holds for every channel
-after RST_N rises. Once the channel has left WAIT, the trigger level lies below the one of section 10 by VBL
-less HOLD until HOLD is back, as listed below from the baseline bench at ss
-(channel c after its clear, in the CI run of section 4, every cell of the
-bench extracted). An 80 mV pulse that starts 0.5 us after a clear is not
+after RST_N rises. Once the channel has left WAIT, the trigger level lies
+below the one of section 10 by VBL less HOLD until HOLD is back, as listed
+below from the baseline bench at ss (channel c after its clear, in the CI
+run of section 4, every cell of the bench extracted). An 80 mV pulse that starts 0.5 us after a clear is not
 flagged (own row after_clear_read, section 4).
 
 | Time since the clear | 0.5 us | 1.0 us | 1.5 us | 2.0 us |
